@@ -1,0 +1,40 @@
+* ============================================================================
+* readout.sp    enabled analog readout with two sensors, DC fixture
+* ============================================================================
+* Both enables come through the real level shifters from a VDDS input, so no
+* ideal source drives a VDDA-domain gate. PHN and PHO carry each sensor's pH
+* in volts; the oxide side uses the nitride model, so both sensors are the
+* same device unless the bench gives them other slopes.
+.include ../spice/core.sp
+.include isfet.sp
+
+.subckt readout VDDA VDDS VSS REF PHN PHO IOUT VN VO NS OS ND OD VN2 VN2C
++ slope_n=55m slope_o=55m
+
+* enables held on
+Rin1    VDDS ENIN  1k
+Xlsb    VDDA VDDS VSS ENIN BEN BENB                              level_shift
+Xlsf    VDDA VDDS VSS ENIN FEN FENB                              level_shift
+
+* bias, core and V-I converter
+Xbias   VDDA VSS BEN BENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4 IBVI BIAS_OKB  bias_gen
+Xcore   VDDA VSS FEN FENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4
++       ND NS OD OS VN VO                                        core
+Xvi     VDDA VSS FEN FENB IBVI VO VN IOUT                        vi_conv
+Rok     VDDS BIAS_OKB 1meg
+
+* sensors
+Xsn     ND NS REF PHN   isfet_nit slope={slope_n}
+Xso     OD OS REF PHO   isfet_nit slope={slope_o}
+.ends readout
+
+* ----------------------------------------------------------------------------
+* Held reference: REF = V(hold) + V(on) * 1e5 * (0.8 - mean of sources).
+* With on = 1 it is the pH 7 servo; the bench then alters on to 0 and hold
+* to the value found, which holds the reference for the rest of the run.
+* ----------------------------------------------------------------------------
+.subckt refhold REF SA SB
+Vhold   hold 0   -1.58
+Von     on   0   1
+Bref    REF  0   V = V(hold) + V(on)*1e5*(0.8 - (V(SA) + V(SB))/2)
+.ends refhold

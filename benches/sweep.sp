@@ -1,0 +1,56 @@
+* sweep: amiph over the five pH buffers with a power-down cycle
+.include spice/amiph.sp
+.include benches/isfet.sp
+
+* supplies
+Vdda    vdda  0 {vdd}
+Vddd    vddd  0 {vddd}
+
+* PD released at 5 us, raised at 150 us for 10 us; the clock runs while
+* READY is low
+Vpd     pd_s  0 PWL(0 {vddd} 5u {vddd} 5.005u 0 150u 0 150.005u {vddd} 160u {vddd} 160.005u 0)
+Vrst    rst_s 0 PWL(0 0 1u 0 1.005u {vddd})
+Vclk    clk_r 0 PULSE(0 {vddd} 0.5u 5n 5n 495n 1u)
+Bclk    clk_s 0 V = V(clk_r) * (V(ready) < 0.5*{vddd} ? 1 : 0)
+Rpd     pd_s  pd  1k
+Rrst    rst_s rst 1k
+Rclk    clk_s clk 1k
+Cready  ready 0 1p
+
+* buffers: 4.01 through wake-up, then 6.86, 7.00, 9.18, 10.01
+Vph     ph 0 PWL(0 4.01 60u 4.01 61u 6.86 85u 6.86 86u 7.00 105u 7.00 106u 9.18 125u 9.18 126u 10.01)
+
+Xref    ref isfet_vref
+Xsn     nit_d nit_s ref ph isfet_nit
+Xso     oxi_d oxi_s ref ph isfet_oxi
+Vvg     vg 0 1.5
+Viout   iout vg 0
+
+Xdut    vdda vddd 0 nit_d nit_s oxi_d oxi_s iout clk rst pd ready amiph
+
+.tran 20n 220u
+.control
+run
+meas tran i1 avg i(viout) from=56u to=60u
+meas tran i2 avg i(viout) from=81u to=85u
+meas tran i3 avg i(viout) from=101u to=105u
+meas tran i4 avg i(viout) from=121u to=125u
+meas tran i5 avg i(viout) from=146u to=150u
+meas tran i6 avg i(viout) from=216u to=220u
+
+* least-squares slope over the buffers
+compose ph_buf values 4.01 6.86 7.00 9.18 10.01
+compose i_buf values $&i1 $&i2 $&i3 $&i4 $&i5
+let mx = mean(ph_buf)
+let slope = (mean(ph_buf * i_buf) - mx * mean(i_buf)) / (mean(ph_buf * ph_buf) - mx * mx)
+let uaph = slope * 1e6
+echo "ua_per_ph = $&uaph"
+let i_ua = i_buf * 1e6
+print ph_buf i_ua
+let back = (i6 - i5) * 1e9
+echo "repeat_after_pd_na = $&back"
+meas tran t_ready2 when v(ready) = 0.6 rise=2
+let wake2 = (t_ready2 - 160u) * 1e6
+echo "wake_again_us = $&wake2"
+.endc
+.end

@@ -1,0 +1,79 @@
+* top: wake-up from power-down, function and active current of amiph
+.include spice/amiph.sp
+.include benches/isfet.sp
+
+* supplies
+Vdda    vdda  0 {vdd}
+Vddd    vddd  0 {vddd}
+
+* logic inputs through 1 kOhm, 5 ns edges; the clock stops once READY is high
+Vpd     pd_s  0 PWL(0 {vddd} 5u {vddd} 5.005u 0)
+Vrst    rst_s 0 PWL(0 0 1u 0 1.005u {vddd})
+Vclk    clk_r 0 PULSE(0 {vddd} 0.5u 5n 5n 495n 1u)
+Bclk    clk_s 0 V = V(clk_r) * (V(ready) < 0.5*{vddd} ? 1 : 0)
+Rpd     pd_s  pd  1k
+Rrst    rst_s rst 1k
+Rclk    clk_s clk 1k
+Cready  ready 0 1p
+
+* pH 4.01 through wake-up, then 7.00 and 10.01
+Vph     ph 0 PWL(0 4.01 70u 4.01 71u 7.00 100u 7.00 101u 10.01)
+
+* sensors and reference
+Xref    ref isfet_vref
+Xsn     nit_d nit_s ref ph isfet_nit
+Xso     oxi_d oxi_s ref ph isfet_oxi
+
+* 1.5 V virtual ground
+Vvg     vg 0 1.5
+Viout   iout vg 0
+
+Xdut    vdda vddd 0 nit_d nit_s oxi_d oxi_s iout clk rst pd ready amiph
+
+.tran 20n 130u
+.control
+run
+
+* wake-up
+meas tran t_ready when v(ready) = 0.6 rise=1
+let wake = (t_ready - 5u) * 1e6
+echo "wake_us = $&wake"
+
+* settled values at each pH
+meas tran i401 avg i(viout) from=66u to=70u
+meas tran i700 avg i(viout) from=96u to=100u
+meas tran i1001 avg i(viout) from=126u to=130u
+meas tran iready find i(viout) at=$&t_ready
+let sens = (i1001 - i401) / 0.14988
+let error = (iready - i401) / sens * 1000
+let uaph = (i1001 - i401) / 6 * 1e6
+echo "error_mv = $&error"
+echo "ua_per_ph = $&uaph"
+
+* both sources at pH 7
+meas tran vns avg v(nit_s) from=96u to=100u
+meas tran vos avg v(oxi_s) from=96u to=100u
+echo "source_nit_v = $&vns"
+echo "source_oxi_v = $&vos"
+
+* supply currents, active
+meas tran ia avg i(vdda) from=90u to=100u
+meas tran id avg i(vddd) from=90u to=100u
+let active = -(ia + id) * 1000
+let ia_ma = -ia * 1000
+let id_ua = -id * 1e6
+echo "active_ma = $&active"
+echo "ivdda_ma = $&ia_ma"
+echo "ivddd_ua = $&id_ua"
+
+* largest HV gate voltage on the enable lines, which swing rail to rail
+let vgmax = 0
+foreach line ben benb fen fenb
+  let peak = vecmax(v(xdut.$line))
+  if peak > vgmax
+    let vgmax = peak
+  end
+end
+echo "hv_gate_max_v = $&vgmax"
+.endc
+.end

@@ -1,0 +1,333 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {============================================================
+bias_gen.sch       beta-multiplier bias with flat and gm families
+============================================================} -400 -560 0 0 0.3 0.3 {}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDDA}
+C {iopin.sym} -400 -370 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -400 -340 0 0 {name=p3 lab=EN}
+C {ipin.sym} -400 -310 0 0 {name=p4 lab=ENB}
+C {opin.sym} -400 -280 0 0 {name=p5 lab=VP1}
+C {opin.sym} -400 -250 0 0 {name=p6 lab=VP1C}
+C {opin.sym} -400 -220 0 0 {name=p7 lab=VN2}
+C {opin.sym} -400 -190 0 0 {name=p8 lab=VN2C}
+C {opin.sym} -400 -160 0 0 {name=p9 lab=IBF1}
+C {opin.sym} -400 -130 0 0 {name=p10 lab=IBF2}
+C {opin.sym} -400 -100 0 0 {name=p11 lab=IBF3}
+C {opin.sym} -400 -70 0 0 {name=p12 lab=IBF4}
+C {opin.sym} -400 -40 0 0 {name=p13 lab=IBVI}
+C {opin.sym} -400 -10 0 0 {name=p14 lab=BIAS_OKB}
+T {beta-multiplier core} -100 -440 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -340 0 0 {name=MP1 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -370 0 1 {name=l1 lab=VDDA}
+C {lab_pin.sym} -20 -340 0 0 {name=l2 lab=VPB}
+C {lab_pin.sym} 20 -310 0 1 {name=l3 lab=VPB}
+C {lab_pin.sym} 20 -340 0 1 {name=l4 lab=VDDA}
+T {core diode} -60 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 330 -340 0 0 {name=MP2 l=2u w=10u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 350 -370 0 1 {name=l5 lab=RS}
+C {lab_pin.sym} 310 -340 0 0 {name=l6 lab=VPB}
+C {lab_pin.sym} 350 -310 0 1 {name=l7 lab=VNB}
+C {lab_pin.sym} 350 -340 0 1 {name=l8 lab=VDDA}
+T {K = 4} 270 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 660 -340 0 0 {name=R1 w=2e-6 l=160e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 660 -370 0 0 {name=l9 lab=VDDA}
+C {lab_pin.sym} 660 -310 0 0 {name=l10 lab=RS}
+T {sets core gm} 600 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 990 -340 0 0 {name=MN1 l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1010 -370 0 1 {name=l11 lab=VNB}
+C {lab_pin.sym} 970 -340 0 0 {name=l12 lab=VNB}
+C {lab_pin.sym} 1010 -310 0 1 {name=l13 lab=E1}
+C {lab_pin.sym} 1010 -340 0 1 {name=l14 lab=VSS}
+T {core mirror diode} 930 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 -340 0 0 {name=MN2 l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1340 -370 0 1 {name=l15 lab=VPB}
+C {lab_pin.sym} 1300 -340 0 0 {name=l16 lab=VNB}
+C {lab_pin.sym} 1340 -310 0 1 {name=l17 lab=E2}
+C {lab_pin.sym} 1340 -340 0 1 {name=l18 lab=VSS}
+T {core mirror} 1260 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1650 -340 0 0 {name=ME1 l=0.5u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1670 -370 0 1 {name=l19 lab=E1}
+C {lab_pin.sym} 1630 -340 0 0 {name=l20 lab=EN}
+C {lab_pin.sym} 1670 -310 0 1 {name=l21 lab=VSS}
+C {lab_pin.sym} 1670 -340 0 1 {name=l22 lab=VSS}
+T {enable, low Vds} 1590 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -80 0 0 {name=ME2 l=0.5u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -110 0 1 {name=l23 lab=E2}
+C {lab_pin.sym} -20 -80 0 0 {name=l24 lab=EN}
+C {lab_pin.sym} 20 -50 0 1 {name=l25 lab=VSS}
+C {lab_pin.sym} 20 -80 0 1 {name=l26 lab=VSS}
+T {enable, low Vds} -60 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 330 -80 0 0 {name=MC1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 350 -110 0 1 {name=l27 lab=VNB}
+C {lab_pin.sym} 310 -80 0 0 {name=l28 lab=ENB}
+C {lab_pin.sym} 350 -50 0 1 {name=l29 lab=VSS}
+C {lab_pin.sym} 350 -80 0 1 {name=l30 lab=VSS}
+T {off clamp} 270 -30 0 0 0.2 0.2 {}
+T {start-up} -100 80 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 180 0 0 {name=MS1 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 150 0 1 {name=l31 lab=SU}
+C {lab_pin.sym} -20 180 0 0 {name=l32 lab=EN}
+C {lab_pin.sym} 20 210 0 1 {name=l33 lab=VDDA}
+C {lab_pin.sym} 20 180 0 1 {name=l34 lab=VSS}
+T {weak pull-up, EN gated} -60 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 330 180 0 0 {name=MS5 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 350 150 0 1 {name=l35 lab=SD}
+C {lab_pin.sym} 310 180 0 0 {name=l36 lab=EN}
+C {lab_pin.sym} 350 210 0 1 {name=l37 lab=SU}
+C {lab_pin.sym} 350 180 0 1 {name=l38 lab=VSS}
+T {weak pull-up, EN gated} 270 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 180 0 0 {name=MS2 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 150 0 1 {name=l39 lab=SD}
+C {lab_pin.sym} 640 180 0 0 {name=l40 lab=VNB}
+C {lab_pin.sym} 680 210 0 1 {name=l41 lab=VSS}
+C {lab_pin.sym} 680 180 0 1 {name=l42 lab=VSS}
+T {core running detect} 600 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 990 180 0 0 {name=MS3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1010 150 0 1 {name=l43 lab=SD}
+C {lab_pin.sym} 970 180 0 0 {name=l44 lab=ENB}
+C {lab_pin.sym} 1010 210 0 1 {name=l45 lab=VSS}
+C {lab_pin.sym} 1010 180 0 1 {name=l46 lab=VSS}
+T {off clamp} 930 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 180 0 0 {name=MS4 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1340 150 0 1 {name=l47 lab=VPB}
+C {lab_pin.sym} 1300 180 0 0 {name=l48 lab=SD}
+C {lab_pin.sym} 1340 210 0 1 {name=l49 lab=VSS}
+C {lab_pin.sym} 1340 180 0 1 {name=l50 lab=VSS}
+T {kick core gate} 1260 230 0 0 0.2 0.2 {}
+T {CTAT leg, Vgs over R2} -100 340 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 440 0 0 {name=MP3 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 410 0 1 {name=l51 lab=VDDA}
+C {lab_pin.sym} -20 440 0 0 {name=l52 lab=VPB}
+C {lab_pin.sym} 20 470 0 1 {name=l53 lab=Y}
+C {lab_pin.sym} 20 440 0 1 {name=l54 lab=VDDA}
+T {PTAT feed} -60 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 330 440 0 0 {name=MA l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 350 410 0 1 {name=l55 lab=Y}
+C {lab_pin.sym} 310 440 0 0 {name=l56 lab=X}
+C {lab_pin.sym} 350 470 0 1 {name=l57 lab=VSS}
+C {lab_pin.sym} 350 440 0 1 {name=l58 lab=VSS}
+T {CTAT Vgs} 270 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 440 0 0 {name=MB l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 410 0 1 {name=l59 lab=VPF}
+C {lab_pin.sym} 640 440 0 0 {name=l60 lab=Y}
+C {lab_pin.sym} 680 470 0 1 {name=l61 lab=X}
+C {lab_pin.sym} 680 440 0 1 {name=l62 lab=VSS}
+T {follower into R2} 600 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 990 440 0 0 {name=R2 w=1e-6 l=384e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 990 410 0 0 {name=l63 lab=X}
+C {lab_pin.sym} 990 470 0 0 {name=l64 lab=VSS}
+T {Vgs to current} 930 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 440 0 0 {name=MC2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1340 410 0 1 {name=l65 lab=Y}
+C {lab_pin.sym} 1300 440 0 0 {name=l66 lab=ENB}
+C {lab_pin.sym} 1340 470 0 1 {name=l67 lab=VSS}
+C {lab_pin.sym} 1340 440 0 1 {name=l68 lab=VSS}
+T {off clamp} 1260 490 0 0 0.2 0.2 {}
+T {flat sum, PTAT plus CTAT} -100 600 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 700 0 0 {name=MN3 l=4u w=6.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 670 0 1 {name=l69 lab=VPF}
+C {lab_pin.sym} -20 700 0 0 {name=l70 lab=VNB}
+C {lab_pin.sym} 20 730 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 20 700 0 1 {name=l72 lab=VSS}
+T {PTAT share} -60 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 330 700 0 0 {name=MPF l=4u w=4u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 350 670 0 1 {name=l73 lab=VDDA}
+C {lab_pin.sym} 310 700 0 0 {name=l74 lab=VPF}
+C {lab_pin.sym} 350 730 0 1 {name=l75 lab=VPF}
+C {lab_pin.sym} 350 700 0 1 {name=l76 lab=VDDA}
+T {flat diode} 270 750 0 0 0.2 0.2 {}
+T {Is2 master legs} -100 860 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 960 0 0 {name=MP4 l=4u w=4u ng=1 m=11 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 930 0 1 {name=l77 lab=VDDA}
+C {lab_pin.sym} -20 960 0 0 {name=l78 lab=VPF}
+C {lab_pin.sym} 20 990 0 1 {name=l79 lab=VN2}
+C {lab_pin.sym} 20 960 0 1 {name=l80 lab=VDDA}
+T {13.75 uA} -60 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 330 960 0 0 {name=MM1 l=3u w=100u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 350 930 0 1 {name=l81 lab=VN2}
+C {lab_pin.sym} 310 960 0 0 {name=l82 lab=VN2C}
+C {lab_pin.sym} 350 990 0 1 {name=l83 lab=M2}
+C {lab_pin.sym} 350 960 0 1 {name=l84 lab=VSS}
+T {sink_is2 cascode unit} 270 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 960 0 0 {name=MM2 l=10u w=112.5u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 930 0 1 {name=l85 lab=M2}
+C {lab_pin.sym} 640 960 0 0 {name=l86 lab=VN2}
+C {lab_pin.sym} 680 990 0 1 {name=l87 lab=VSS}
+C {lab_pin.sym} 680 960 0 1 {name=l88 lab=VSS}
+T {sink_is2 main unit} 600 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 990 960 0 0 {name=MC3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1010 930 0 1 {name=l89 lab=VN2}
+C {lab_pin.sym} 970 960 0 0 {name=l90 lab=ENB}
+C {lab_pin.sym} 1010 990 0 1 {name=l91 lab=VSS}
+C {lab_pin.sym} 1010 960 0 1 {name=l92 lab=VSS}
+T {off clamp} 930 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1320 960 0 0 {name=MP5 l=4u w=4u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1340 930 0 1 {name=l93 lab=VDDA}
+C {lab_pin.sym} 1300 960 0 0 {name=l94 lab=VPF}
+C {lab_pin.sym} 1340 990 0 1 {name=l95 lab=VN2C}
+C {lab_pin.sym} 1340 960 0 1 {name=l96 lab=VDDA}
+T {5 uA} 1260 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1650 960 0 0 {name=MN4 l=3u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1670 930 0 1 {name=l97 lab=VN2C}
+C {lab_pin.sym} 1630 960 0 0 {name=l98 lab=VN2C}
+C {lab_pin.sym} 1670 990 0 1 {name=l99 lab=VSS}
+C {lab_pin.sym} 1670 960 0 1 {name=l100 lab=VSS}
+T {0.3 V on main} 1590 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1220 0 0 {name=MC4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1190 0 1 {name=l101 lab=VN2C}
+C {lab_pin.sym} -20 1220 0 0 {name=l102 lab=ENB}
+C {lab_pin.sym} 20 1250 0 1 {name=l103 lab=VSS}
+C {lab_pin.sym} 20 1220 0 1 {name=l104 lab=VSS}
+T {off clamp} -60 1270 0 0 0.2 0.2 {}
+T {Is1 master legs} -100 1380 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1480 0 0 {name=MP6 l=4u w=4u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1450 0 1 {name=l105 lab=VDDA}
+C {lab_pin.sym} -20 1480 0 0 {name=l106 lab=VPF}
+C {lab_pin.sym} 20 1510 0 1 {name=l107 lab=VNF}
+C {lab_pin.sym} 20 1480 0 1 {name=l108 lab=VDDA}
+T {10 uA} -60 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 330 1480 0 0 {name=MN5 l=10u w=10u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 350 1450 0 1 {name=l109 lab=VNF}
+C {lab_pin.sym} 310 1480 0 0 {name=l110 lab=VNF}
+C {lab_pin.sym} 350 1510 0 1 {name=l111 lab=VSS}
+C {lab_pin.sym} 350 1480 0 1 {name=l112 lab=VSS}
+T {flat NMOS diode} 270 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 1480 0 0 {name=MC5 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 1450 0 1 {name=l113 lab=VNF}
+C {lab_pin.sym} 640 1480 0 0 {name=l114 lab=ENB}
+C {lab_pin.sym} 680 1510 0 1 {name=l115 lab=VSS}
+C {lab_pin.sym} 680 1480 0 1 {name=l116 lab=VSS}
+T {off clamp} 600 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 990 1480 0 0 {name=MM3 l=7.2u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1010 1450 0 1 {name=l117 lab=VDDA}
+C {lab_pin.sym} 970 1480 0 0 {name=l118 lab=VP1}
+C {lab_pin.sym} 1010 1510 0 1 {name=l119 lab=P1}
+C {lab_pin.sym} 1010 1480 0 1 {name=l120 lab=VDDA}
+T {vds_source main unit} 930 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1320 1480 0 0 {name=MM4 l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1340 1450 0 1 {name=l121 lab=P1}
+C {lab_pin.sym} 1300 1480 0 0 {name=l122 lab=VP1C}
+C {lab_pin.sym} 1340 1510 0 1 {name=l123 lab=VP1}
+C {lab_pin.sym} 1340 1480 0 1 {name=l124 lab=VDDA}
+T {vds_source cascode unit} 1260 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1650 1480 0 0 {name=MM5 l=7.2u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1670 1450 0 1 {name=l125 lab=VDDA}
+C {lab_pin.sym} 1630 1480 0 0 {name=l126 lab=VP1}
+C {lab_pin.sym} 1670 1510 0 1 {name=l127 lab=P2}
+C {lab_pin.sym} 1670 1480 0 1 {name=l128 lab=VDDA}
+T {vds_source main unit} 1590 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1740 0 0 {name=MM6 l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1710 0 1 {name=l129 lab=P2}
+C {lab_pin.sym} -20 1740 0 0 {name=l130 lab=VP1C}
+C {lab_pin.sym} 20 1770 0 1 {name=l131 lab=VP1}
+C {lab_pin.sym} 20 1740 0 1 {name=l132 lab=VDDA}
+T {vds_source cascode unit} -60 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 330 1740 0 0 {name=MN6 l=10u w=10u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 350 1710 0 1 {name=l133 lab=VP1}
+C {lab_pin.sym} 310 1740 0 0 {name=l134 lab=VNF}
+C {lab_pin.sym} 350 1770 0 1 {name=l135 lab=VSS}
+C {lab_pin.sym} 350 1740 0 1 {name=l136 lab=VSS}
+T {two units, 10 uA} 270 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 1740 0 0 {name=MN7 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 1710 0 1 {name=l137 lab=VP1C}
+C {lab_pin.sym} 640 1740 0 0 {name=l138 lab=VNF}
+C {lab_pin.sym} 680 1770 0 1 {name=l139 lab=VSS}
+C {lab_pin.sym} 680 1740 0 1 {name=l140 lab=VSS}
+T {5 uA} 600 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 990 1740 0 0 {name=MP7 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1010 1710 0 1 {name=l141 lab=VDDA}
+C {lab_pin.sym} 970 1740 0 0 {name=l142 lab=VP1C}
+C {lab_pin.sym} 1010 1770 0 1 {name=l143 lab=VP1C}
+C {lab_pin.sym} 1010 1740 0 1 {name=l144 lab=VDDA}
+T {0.6 V on main} 930 1790 0 0 0.2 0.2 {}
+T {constant-gm outputs} -100 1900 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2000 0 0 {name=MF1 l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1970 0 1 {name=l145 lab=IBF1}
+C {lab_pin.sym} -20 2000 0 0 {name=l146 lab=VNB}
+C {lab_pin.sym} 20 2030 0 1 {name=l147 lab=VSS}
+C {lab_pin.sym} 20 2000 0 1 {name=l148 lab=VSS}
+T {5 uA, follower} -60 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 330 2000 0 0 {name=MF2 l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 350 1970 0 1 {name=l149 lab=IBF2}
+C {lab_pin.sym} 310 2000 0 0 {name=l150 lab=VNB}
+C {lab_pin.sym} 350 2030 0 1 {name=l151 lab=VSS}
+C {lab_pin.sym} 350 2000 0 1 {name=l152 lab=VSS}
+T {5 uA, follower} 270 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 2000 0 0 {name=MF3 l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 1970 0 1 {name=l153 lab=IBF3}
+C {lab_pin.sym} 640 2000 0 0 {name=l154 lab=VNB}
+C {lab_pin.sym} 680 2030 0 1 {name=l155 lab=VSS}
+C {lab_pin.sym} 680 2000 0 1 {name=l156 lab=VSS}
+T {5 uA, follower} 600 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 990 2000 0 0 {name=MF4 l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1010 1970 0 1 {name=l157 lab=IBF4}
+C {lab_pin.sym} 970 2000 0 0 {name=l158 lab=VNB}
+C {lab_pin.sym} 1010 2030 0 1 {name=l159 lab=VSS}
+C {lab_pin.sym} 1010 2000 0 1 {name=l160 lab=VSS}
+T {5 uA, follower} 930 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 2000 0 0 {name=MV1 l=4u w=10u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1340 1970 0 1 {name=l161 lab=IBVI}
+C {lab_pin.sym} 1300 2000 0 0 {name=l162 lab=VNB}
+C {lab_pin.sym} 1340 2030 0 1 {name=l163 lab=VSS}
+C {lab_pin.sym} 1340 2000 0 1 {name=l164 lab=VSS}
+T {10 uA, vi_conv} 1260 2050 0 0 0.2 0.2 {}
+T {bias ok detect} -100 2160 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2260 0 0 {name=MP8 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2230 0 1 {name=l165 lab=VDDA}
+C {lab_pin.sym} -20 2260 0 0 {name=l166 lab=VPF}
+C {lab_pin.sym} 20 2290 0 1 {name=l167 lab=K1}
+C {lab_pin.sym} 20 2260 0 1 {name=l168 lab=VDDA}
+T {1.25 uA reference} -60 2310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 330 2260 0 0 {name=MK1 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 350 2230 0 1 {name=l169 lab=K2}
+C {lab_pin.sym} 310 2260 0 0 {name=l170 lab=EN}
+C {lab_pin.sym} 350 2290 0 1 {name=l171 lab=K1}
+C {lab_pin.sym} 350 2260 0 1 {name=l172 lab=VSS}
+T {limits K2 swing} 270 2310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 2260 0 0 {name=MK2 l=10u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 2230 0 1 {name=l173 lab=K2}
+C {lab_pin.sym} 640 2260 0 0 {name=l174 lab=VN2}
+C {lab_pin.sym} 680 2290 0 1 {name=l175 lab=VSS}
+C {lab_pin.sym} 680 2260 0 1 {name=l176 lab=VSS}
+T {trips near final VN2} 600 2310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 990 2260 0 0 {name=MK3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1010 2230 0 1 {name=l177 lab=K2}
+C {lab_pin.sym} 970 2260 0 0 {name=l178 lab=ENB}
+C {lab_pin.sym} 1010 2290 0 1 {name=l179 lab=VSS}
+C {lab_pin.sym} 1010 2260 0 1 {name=l180 lab=VSS}
+T {off clamp} 930 2310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1320 2260 0 0 {name=MP9 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1340 2230 0 1 {name=l181 lab=VDDA}
+C {lab_pin.sym} 1300 2260 0 0 {name=l182 lab=VPF}
+C {lab_pin.sym} 1340 2290 0 1 {name=l183 lab=K3}
+C {lab_pin.sym} 1340 2260 0 1 {name=l184 lab=VDDA}
+T {1.25 uA} 1260 2310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1650 2260 0 0 {name=MK4 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1670 2230 0 1 {name=l185 lab=K3}
+C {lab_pin.sym} 1630 2260 0 0 {name=l186 lab=K2}
+C {lab_pin.sym} 1670 2290 0 1 {name=l187 lab=VSS}
+C {lab_pin.sym} 1670 2260 0 1 {name=l188 lab=VSS}
+T {steal while low} 1590 2310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2520 0 0 {name=MK5 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2490 0 1 {name=l189 lab=K3}
+C {lab_pin.sym} -20 2520 0 0 {name=l190 lab=K3}
+C {lab_pin.sym} 20 2550 0 1 {name=l191 lab=VSS}
+C {lab_pin.sym} 20 2520 0 1 {name=l192 lab=VSS}
+T {output mirror diode} -60 2570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 330 2520 0 0 {name=MK6 l=2u w=2u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 350 2490 0 1 {name=l193 lab=BIAS_OKB}
+C {lab_pin.sym} 310 2520 0 0 {name=l194 lab=K3}
+C {lab_pin.sym} 350 2550 0 1 {name=l195 lab=VSS}
+C {lab_pin.sym} 350 2520 0 1 {name=l196 lab=VSS}
+T {5 uA open drain} 270 2570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 2520 0 0 {name=MK7 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 2490 0 1 {name=l197 lab=K3}
+C {lab_pin.sym} 640 2520 0 0 {name=l198 lab=ENB}
+C {lab_pin.sym} 680 2550 0 1 {name=l199 lab=VSS}
+C {lab_pin.sym} 680 2520 0 1 {name=l200 lab=VSS}
+T {off clamp} 600 2570 0 0 0.2 0.2 {}
