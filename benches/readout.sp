@@ -27,14 +27,3 @@ Rok     VDDS BIAS_OKB 1meg
 Xsn     ND NS REF PHN   isfet_nit slope={slope_n}
 Xso     OD OS REF PHO   isfet_nit slope={slope_o}
 .ends readout
-
-* ----------------------------------------------------------------------------
-* Held reference: REF = V(hold) + V(on) * 1e5 * (0.8 - mean of sources).
-* With on = 1 it is the pH 7 servo; the bench then alters on to 0 and hold
-* to the value found, which holds the reference for the rest of the run.
-* ----------------------------------------------------------------------------
-.subckt refhold REF SA SB
-Vhold   hold 0   -1.58
-Von     on   0   1
-Bref    REF  0   V = V(hold) + V(on)*1e5*(0.8 - (V(SA) + V(SB))/2)
-.ends refhold

@@ -1,0 +1,18 @@
+* ============================================================================
+* readout_drift.sp    readout stand-in with known temperature drift
+* ============================================================================
+* IOUT = Gm (OS - NS) + 25 nA + 0.1 nA/K (T - 27), Gm = 50 uS (1 + 0.002/K
+* (T - 27)): the input-referred output is 0.44812 mV at -20 C and 0.55197 mV
+* at 85 C, so the drift is 0.10385 mV.
+.include benches/isfet.sp
+
+.subckt readout VDDA VDDS VSS REF PHN PHO IOUT VN VO NS OS ND OD VN2 VN2C
++ slope_n=55m slope_o=55m
+Bns     NS  VSS V = V(REF) + 2.3875 - {slope_n}*(V(PHN) - 7)
+Bos     OS  VSS V = V(REF) + 2.3875 - {slope_o}*(V(PHO) - 7)
+Bvn     VN  VSS V = V(NS)
+Bvo     VO  VSS V = V(OS)
+Biout   VSS IOUT I = 50u*(1 + 0.002*(temper - 27))*(V(OS) - V(NS)) + 25n + 0.1n*(temper - 27)
+Rvn2    VN2  VSS 1k
+Rvn2c   VN2C VSS 1k
+.ends readout

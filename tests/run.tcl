@@ -1,0 +1,149 @@
+# ============================================================================
+# run.tcl    tests of the project's own measurements
+# ============================================================================
+# Each bench case runs a bench deck of the project with its circuit replaced
+# by a stand-in of known answer (tests/cases), in ngspice, and holds the
+# figures that the deck prints to that answer. Run from the project root.
+source [file join [file dirname [info script]] .. scripts sweep_table.tcl]
+
+set root   [pwd]
+set folder [file join $root build tests]
+file mkdir $folder
+set passed 0
+set failed 0
+set misses {}
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+proc report {name ok detail} {
+    global passed failed misses
+    if {$ok} {
+        incr passed
+        puts "PASS $name"
+    } else {
+        incr failed
+        lappend misses $name
+        puts "FAIL $name: $detail"
+    }
+}
+
+# The bench deck with its first include replaced by a stand-in, under the
+# corner header that signoff would give it.
+proc run_bench {name deck standin {temp 27}} {
+    global root folder
+    set source [open [file join $root $deck] r]
+    set text [read $source]
+    close $source
+    set count [regsub {(?n)^\.include\s+\S+} $text ".include $standin" text]
+    if {$count == 0} { error "$deck has no include to replace" }
+    set run [file join $folder $name.sp]
+    set out [open $run w]
+    regexp {^[^\n]*\n} $text title
+    puts $out "${title}.temp $temp\n.param vdd=3.3\n.param vddd=1.2\n[string range $text [string length $title] end]"
+    close $out
+    set log [file join $folder $name.log]
+    catch {exec ngspice -b $run >& $log}
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Every value printed as "name = number"; a name printed without a number
+# gets "missing".
+proc figures {text} {
+    set found [dict create]
+    foreach line [split $text "\n"] {
+        if {[regexp {^(\w+)\s*=\s*(\S*)\s*$} $line -> key value]} {
+            if {![string is double -strict $value]} { set value missing }
+            dict lappend found $key $value
+        }
+    }
+    return $found
+}
+
+proc near {value expected tolerance} {
+    expr {[string is double -strict $value] && abs($value - $expected) <= $tolerance}
+}
+
+# Checks each {figure expected tolerance} against every value printed under
+# that name, in order; "missing" expects no number.
+proc expect {name text checks} {
+    set found [figures $text]
+    foreach {figure expected tolerance} $checks {
+        set values [expr {[dict exists $found $figure] ? [dict get $found $figure] : {}}]
+        set index [expr {[regexp {#(\d+)$} $figure -> n] ? $n : 0}]
+        regsub {#\d+$} $figure {} key
+        set values [expr {[dict exists $found $key] ? [dict get $found $key] : {}}]
+        set value [lindex $values $index]
+        if {$expected eq "missing"} {
+            report "$name $figure" [expr {$value eq "" || $value eq "missing"}] "printed $value"
+        } else {
+            report "$name $figure" [near $value $expected $tolerance] "printed '$value', expected $expected +- $tolerance"
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# channel bench: sign of the gain, straight-line residue, knee
+# ----------------------------------------------------------------------------
+set text [run_bench channel_line benches/channel.sp tests/cases/readout_line.sp]
+expect channel_line $text {
+    gain#0         0.995    1e-4
+    gain#1         1.005    1e-4
+    linearity_mv#0 0        1e-3
+    linearity_mv#1 0.63889  2e-3
+    is2_knee_v     0.297    1e-3
+}
+set text [run_bench channel_swapped benches/channel.sp tests/cases/readout_swapped.sp]
+expect channel_swapped $text {
+    gain#0        -1        1e-4
+    gain#1        -1        1e-4
+}
+set text [run_bench channel_no_knee benches/channel.sp tests/cases/readout_flat_sink.sp]
+expect channel_no_knee $text {
+    is2_knee_v     missing  0
+    is2_margin_v   missing  0
+}
+
+# ----------------------------------------------------------------------------
+# offset and drift benches: referral to the input, both signs
+# ----------------------------------------------------------------------------
+set text [run_bench offset_line benches/offset.sp tests/cases/readout_line.sp]
+expect offset_line $text {
+    offset_mv      0.5025   2e-3
+}
+set text [run_bench offset_swapped benches/offset.sp tests/cases/readout_swapped.sp]
+expect offset_swapped $text {
+    offset_mv     -0.5      2e-3
+}
+set text [run_bench drift_known benches/drift.sp tests/cases/readout_drift.sp]
+expect drift_known $text {
+    drift_mv       0.10385  2e-4
+    diff_cold_mv   0.44812  2e-4
+    diff_hot_mv    0.55197  2e-4
+}
+set text [run_bench offset_missing benches/offset.sp tests/cases/no_such_file.sp]
+expect offset_missing $text {
+    offset_mv      missing  0
+}
+
+# ----------------------------------------------------------------------------
+# sweep table reader
+# ----------------------------------------------------------------------------
+set points [sweep_table::read tests/cases/sweep_good.log]
+report "sweep_table good" [expr {[llength $points] == 10 && [near [lindex $points 6] 9.18 1e-9]
+                                 && [near [lindex $points 1] -3.741 1e-9]}] "read $points"
+foreach bad {sweep_short sweep_garbled no_such_log} {
+    report "sweep_table $bad fails" [catch {sweep_table::read tests/cases/$bad.log}] "no error"
+}
+
+# ----------------------------------------------------------------------------
+# Summary
+# ----------------------------------------------------------------------------
+if {[llength $misses]} {
+    puts "listed misses: [join $misses {, }]"
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
