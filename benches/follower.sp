@@ -70,27 +70,33 @@ echo "a1_supply_ua = $&ia1_ua"
 echo "a2_offset_mv = $&offset2_mv"
 echo "a1_offset_mv = $&offset1_mv"
 
-* voltage injection
+* One loop at a time, because A2's probe moves the sensor source, which is
+* A1's input: injecting both at once reads A1's margin several degrees off.
+* A2: voltage injection, then current injection
 alter vp2 acmag = 1
-alter vp1 acmag = 1
 ac dec 50 1 100meg
 let vx2 = v(d)
-let vx1 = v(vn)
-
-* current injection
 alter vp2 acmag = 0
-alter vp1 acmag = 0
 alter ip2 acmag = 1
-alter ip1 acmag = 1
 ac dec 50 1 100meg
 let ix2 = i(vp2)
+alter ip2 acmag = 0
+
+* A1: the same
+alter vp1 acmag = 1
+ac dec 50 1 100meg
+let vx1 = v(vn)
+alter vp1 acmag = 0
+alter ip1 acmag = 1
+ac dec 50 1 100meg
 let ix1 = i(vp1)
 
-* Middlebrook's double injection: 1/(1+T) = 1/(1+Tv) + 1/(1+Ti)
+* Middlebrook's double injection: 1/(1+T) = 1/(1+Tv) + 1/(1+Ti), from the
+* plots ac1 to ac4 of the four runs above
 let tv2 = -(ac1.vx2 + 1) / ac1.vx2
-let ti2 = -ix2 / (1 + ix2)
+let ti2 = -ac2.ix2 / (1 + ac2.ix2)
 let t2 = (tv2 * ti2 - 1) / (tv2 + ti2 + 2)
-let tv1 = -(ac1.vx1 + 1) / ac1.vx1
+let tv1 = -(ac3.vx1 + 1) / ac3.vx1
 let ti1 = -ix1 / (1 + ix1)
 let t1 = (tv1 * ti1 - 1) / (tv1 + ti1 + 2)
 let gain2 = db(t2)

@@ -28,15 +28,21 @@ proc report {name ok detail} {
     }
 }
 
-# The bench deck with its first include replaced by a stand-in, under the
-# corner header that signoff would give it.
-proc run_bench {name deck standin {temp 27}} {
+# The bench deck with its first include replaced by a stand-in (or, for a
+# deck that takes its cells from signoff, with stand-in cells added), under
+# the corner header that signoff would give it.
+proc run_bench {name deck standin {mode replace}} {
+    set temp 27
     global root folder
     set source [open [file join $root $deck] r]
     set text [read $source]
     close $source
-    set count [regsub {(?n)^\.include\s+\S+} $text ".include $standin" text]
-    if {$count == 0} { error "$deck has no include to replace" }
+    if {$mode eq "replace"} {
+        set count [regsub {(?n)^\.include\s+\S+} $text ".include $standin" text]
+        if {$count == 0} { error "$deck has no include to replace" }
+    } else {
+        regsub {^[^\n]*\n} $text "&.include $standin\n" text
+    }
     set run [file join $folder $name.sp]
     set out [open $run w]
     regexp {^[^\n]*\n} $text title
@@ -128,6 +134,31 @@ set text [run_bench offset_missing benches/offset.sp tests/cases/no_such_file.sp
 expect offset_missing $text {
     offset_mv      missing  0
 }
+
+# ----------------------------------------------------------------------------
+# follower bench: phase margin of two known loops, in the bench's order
+# ----------------------------------------------------------------------------
+# unity frequency and phase margin of A0/((1 + jf/f1)(1 + jf/f2)) by bisection
+proc two_pole {f2} {
+    set low 1.0
+    set high 1e8
+    for {set i 0} {$i < 200} {incr i} {
+        set f [expr {sqrt($low * $high)}]
+        set gain [expr {1e5 / sqrt((1 + ($f / 2.5)**2) * (1 + ($f / $f2)**2))}]
+        if {$gain > 1} { set low $f } else { set high $f }
+    }
+    set pi [expr {acos(-1)}]
+    set margin [expr {180 - (atan($f / 2.5) + atan($f / $f2)) * 180 / $pi}]
+    return [list [expr {$f / 1000}] $margin]
+}
+lassign [two_pole 400e3] gbw2 pm2
+lassign [two_pole 150e3] gbw1 pm1
+set text [run_bench follower_known benches/follower.sp tests/cases/cells_two_pole.sp prepend]
+expect follower_known $text [list \
+    pm_deg#0  $pm2  0.2 \
+    pm_deg#1  $pm1  0.2 \
+    gbw_khz#0 $gbw2 [expr {$gbw2 * 0.01}] \
+    gbw_khz#1 $gbw1 [expr {$gbw1 * 0.01}]]
 
 # ----------------------------------------------------------------------------
 # sweep table reader
