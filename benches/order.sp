@@ -25,7 +25,11 @@ Viout   iout vg 0
 
 Xdut    vdda vddd 0 nit_d nit_s oxi_d oxi_s iout clk rst pd ready amiph
 
-.tran 50n 450u
+* The sequencer's PSP103 transistors lose Newton at sharp clock edges under
+* the project's gear settings (doc/notes/seq-transient-nan.md), so the
+* whole-circuit transients integrate with trap and a tighter tolerance.
+.option method=trap reltol=1e-5 trtol=1
+.tran 50n 450u uic
 .control
 run
 

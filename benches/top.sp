@@ -2,13 +2,15 @@
 .include spice/amiph.sp
 .include benches/isfet.sp
 
-* supplies
-Vdda    vdda  0 {vdd}
-Vddd    vddd  0 {vddd}
+* supplies ramp up from zero in 2 us; the run starts from all nodes at zero
+* (uic), a real power-up, because the power-down operating point of the
+* whole macro has no unique solution for Newton to find
+Vdda    vdda  0 PWL(0 0 2u {vdd})
+Vddd    vddd  0 PWL(0 0 2u {vddd})
 
 * logic inputs through 1 kOhm, 5 ns edges; the clock stops once READY is high
-Vpd     pd_s  0 PWL(0 {vddd} 5u {vddd} 5.005u 0)
-Vrst    rst_s 0 PWL(0 0 1u 0 1.005u {vddd})
+Vpd     pd_s  0 PWL(0 0 2u {vddd} 5u {vddd} 5.005u 0)
+Vrst    rst_s 0 PWL(0 0 3u 0 3.005u {vddd})
 Vclk    clk_r 0 PULSE(0 {vddd} 0.5u 5n 5n 495n 1u)
 Bclk    clk_s 0 V = V(clk_r) * (V(ready) < 0.5*{vddd} ? 1 : 0)
 Rpd     pd_s  pd  1k
@@ -30,7 +32,11 @@ Viout   iout vg 0
 
 Xdut    vdda vddd 0 nit_d nit_s oxi_d oxi_s iout clk rst pd ready amiph
 
-.tran 20n 130u
+* The sequencer's PSP103 transistors lose Newton at sharp clock edges under
+* the project's gear settings (doc/notes/seq-transient-nan.md), so the
+* whole-circuit transients integrate with trap and a tighter tolerance.
+.option method=trap reltol=1e-5 trtol=1
+.tran 20n 130u uic
 .control
 run
 
