@@ -44,19 +44,23 @@ meas tran i4 avg i(viout) from=121u to=125u
 meas tran i5 avg i(viout) from=146u to=150u
 meas tran i6 avg i(viout) from=216u to=220u
 
-* least-squares slope over the buffers
+* least-squares slope over the buffers, in a plot of its own so that the
+* table prints without the time axis; each value is bracketed, because
+* compose reads "a -b" as a difference
+let back = (i6 - i5) * 1e9
+meas tran t_ready2 when v(ready) = 0.6 rise=2
+let wake2 = (t_ready2 - 160u) * 1e6
+echo "repeat_after_pd_na = $&back"
+echo "wake_again_us = $&wake2"
+set buffers = "($&i1) ($&i2) ($&i3) ($&i4) ($&i5)"
+setplot new
 compose ph_buf values 4.01 6.86 7.00 9.18 10.01
-compose i_buf values $&i1 $&i2 $&i3 $&i4 $&i5
+compose i_buf values $buffers
 let mx = mean(ph_buf)
 let slope = (mean(ph_buf * i_buf) - mx * mean(i_buf)) / (mean(ph_buf * ph_buf) - mx * mx)
 let uaph = slope * 1e6
 echo "ua_per_ph = $&uaph"
 let i_ua = i_buf * 1e6
 print ph_buf i_ua
-let back = (i6 - i5) * 1e9
-echo "repeat_after_pd_na = $&back"
-meas tran t_ready2 when v(ready) = 0.6 rise=2
-let wake2 = (t_ready2 - 160u) * 1e6
-echo "wake_again_us = $&wake2"
 .endc
 .end

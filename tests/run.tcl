@@ -161,11 +161,35 @@ expect follower_known $text [list \
     gbw_khz#1 $gbw1 [expr {$gbw1 * 0.01}]]
 
 # ----------------------------------------------------------------------------
+# top and sweep benches: wake-up, error at READY, slope, currents, worst gate
+# ----------------------------------------------------------------------------
+foreach {case peak} {a 2.95 b 3.05} {
+    set text [run_bench top_$case benches/top.sp tests/cases/amiph_top_$case.sp]
+    expect top_$case $text [list \
+        wake_us       38.005   0.01 \
+        error_mv      0.39968  2e-3 \
+        ua_per_ph     1.25     1e-4 \
+        active_ma     0.62     1e-4 \
+        ivddd_ua      20       1e-3 \
+        source_nit_v  0.79     1e-6 \
+        hv_gate_max_v $peak    1e-6]
+}
+set text [run_bench sweep_line benches/sweep.sp tests/cases/amiph_sweep.sp]
+expect sweep_line $text {
+    ua_per_ph           1.25    1e-4
+    repeat_after_pd_na  0.4     1e-3
+    wake_again_us       45.005  0.01
+}
+
+# ----------------------------------------------------------------------------
 # sweep table reader
 # ----------------------------------------------------------------------------
 set points [sweep_table::read tests/cases/sweep_good.log]
 report "sweep_table good" [expr {[llength $points] == 10 && [near [lindex $points 6] 9.18 1e-9]
                                  && [near [lindex $points 1] -3.741 1e-9]}] "read $points"
+set points [sweep_table::read build/tests/sweep_line.log]
+report "sweep_table from the sweep bench" [expr {[near [lindex $points 8] 10.01 1e-9]
+                                 && [near [lindex $points 9] 3.7625 1e-6]}] "read $points"
 foreach bad {sweep_short sweep_garbled no_such_log} {
     report "sweep_table $bad fails" [catch {sweep_table::read tests/cases/$bad.log}] "no error"
 }

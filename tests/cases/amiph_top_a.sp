@@ -1,0 +1,25 @@
+* ============================================================================
+* amiph_top_a.sp    amiph stand-in with a known wake-up and output
+* ============================================================================
+* READY crosses half of VDDD at 43.005 us, 38.005 us after the bench's PD
+* release. IOUT is -3.73 uA at READY, -3.75 uA settled at pH 4.01, 0 at
+* 7.00 and +3.75 uA at 10.01: 1.25 uA/pH and an error at READY of 20 nA over
+* 50.040 uS, 0.39968 mV. Supplies draw 0.6 mA and 20 uA. The enable lines
+* peak at 2.90, 2.80, 2.85 and 2.95 V, the largest last.
+.subckt amiph VDDA VDDD VSS NIT_D NIT_S OXI_D OXI_S IOUT CLK RST_N PD READY
+Vready  READY VSS PWL(0 0 43u 0 43.01u 1.2)
+Iout    VSS IOUT PWL(0 0 43u 0 43.001u -3.73u 60u -3.73u 60.001u -3.75u 71u -3.75u 72u 0 101u 0 102u 3.75u)
+Ia      VDDA VSS 0.6m
+Id      VDDD VSS 20u
+Vns     NIT_S VSS 0.79
+Vos     OXI_S VSS 0.81
+Rnd     NIT_D VSS 1meg
+Rod     OXI_D VSS 1meg
+Rclk    CLK   VSS 1meg
+Rrst    RST_N VSS 1meg
+Rpd     PD    VSS 1meg
+Vben    ben   VSS PWL(0 0 10u 2.90)
+Vbenb   benb  VSS PWL(0 0 10u 2.80)
+Vfen    fen   VSS PWL(0 0 10u 2.85)
+Vfenb   fenb  VSS PWL(0 0 10u 2.95)
+.ends amiph
