@@ -120,5 +120,7 @@ far. A case whose run is not built yet says so.
      - bias_ok passes its own two-flop synchroniser, cleared with the rest
        of the sequencer; Gray-coded states; two more cycles in the wake-up
        budget.
-     - Structure of ``rtl/seq.sv`` and its netlist; the ``logic`` bench that
-       would exercise it is not built yet.
+     - The case ``seq bias_ok_n passes two flops`` of ``tests/run.tcl``
+       follows bias_ok_n through the synthesised netlist to two flops in
+       series and no other reader (passes), and finds a planted direct use;
+       the ``logic`` bench is not built yet.
