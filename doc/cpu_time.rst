@@ -20,13 +20,12 @@ per microsecond.
 2 Benches
 =========
 
-The table gives the time of each bench in the first ``signoff run
-signoff/amiph.toml`` of this revision on an 8-core machine. The report
-gives no CPU time per run, so each figure is the wall time of its ngspice
+The table gives the time of each bench in the ``signoff run
+signoff/amiph.toml`` that ``.ci/run`` made on a clean clone of this
+revision, on an 8-core machine. The report gives no CPU time per run, so each figure is the wall time of its ngspice
 runs from the times of their deck and log files. Every run has one thread
 and at most eight ran at once on eight cores, so these times are close to
-CPU time. The ``top`` bench ran at tt_3v3_27C alone in that run; its other
-three corners add about 1500 s.
+CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -37,44 +36,44 @@ three corners add about 1500 s.
      - Longest run (s)
    * - offset
      - 100
-     - 2368
-     - 93
+     - 2048
+     - 94
    * - drift
      - 93
-     - 3454
-     - 86
+     - 2920
+     - 72
    * - channel
      - 4
-     - 211
-     - 67
+     - 183
+     - 58
    * - vi
      - 4
-     - 31
-     - 15
+     - 29
+     - 14
    * - follower
      - 4
-     - 35
+     - 32
      - 11
    * - bias
      - 4
-     - 15
+     - 12
      - 4
    * - top
-     - 1
-     - 446
-     - 446
+     - 4
+     - 1609
+     - 421
    * - powerdown
      - 1
-     - 30
-     - 30
+     - 23
+     - 23
    * - sweep
      - 1
-     - 914
-     - 914
+     - 754
+     - 754
 
 The DC benches spend most of their time in ngspice's transient fallback for
-the operating point, which every run needs. The whole run, about 7500 s of
-bench time, took 1673 s of wall time on eight cores.
+the operating point, which every run needs. The whole run, about 7600 s of
+bench time, took 1406 s of wall time on eight cores.
 
 3 CI
 ====
@@ -82,7 +81,7 @@ bench time, took 1673 s of wall time on eight cores.
 CI runs ``make`` (netlists, synthesis and the typical sweep, about 15
 minutes because the sweep is one thread) and then ``make test`` (the
 project's own tests in under a minute and ``signoff run`` whole, about 30
-minutes with all four corners of ``top``). The wall time of CI on this
-machine is given in section 4 once the run on a clean clone has finished.
+minutes with all four corners of ``top``). On this machine ``.ci/run`` on
+a clean clone took 37 minutes of wall time and 140 minutes of user CPU time.
 On a two-core machine the same work takes about 100 minutes, close to the
 120-minute limit.

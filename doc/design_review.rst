@@ -59,7 +59,7 @@ far. A case whose run is not built yet says so.
      - loses margin
      - 20 uA tails at gm/Id of about 16, 33.7 kOhm rppd degeneration, bias
        from the constant-gm family.
-     - ``vi`` gm_us: 45.1 uS at ss_3v0_85C to 57.1 uS at ff_3v6_m20C
+     - ``vi`` gm_us: 45.1 uS at ss_3v0_85C to 57.1 uS at ff_3v6_m20C; top gives 1.126 uA/pH at ss_3v0_85C
    * - DR5
      - Heavy matched gate lines slow the bias start-up past 5 us when slow
        and cold.
@@ -67,7 +67,7 @@ far. A case whose run is not built yet says so.
      - Master legs of the real unit devices, 13.75 uA for the Is2 line;
        bias_ok; BIAS count of four cycles.
      - ``bias`` with both channels' Is1 and Is2 devices on the gate lines:
-       1.63 to 2.04 us at the four corners, 1.95 us at ss_3v0_m20C; top at ss_3v0_m20C first runs in CI
+       1.63 to 2.04 us at the four corners, 1.95 us at ss_3v0_m20C; top at ss_3v0_m20C wakes in 38.5 us
    * - DR6
      - Matched devices sized below 0.1 % current error.
      - loses margin
@@ -94,7 +94,7 @@ far. A case whose run is not built yet says so.
      - reliability
      - VDDA-domain logic on VDDL, one diode below VDDA.
      - ``top`` and ``powerdown`` print the largest enable-line voltage:
-       2.71 V active at tt_3v3_27C, 3.05 V in power-down at ff_3v6_m20C, 85 C
+       2.71 V active at tt_3v3_27C, 3.00 V active at ff_3v6_m20C, 3.05 V in power-down at ff_3v6_m20C, 85 C
    * - DR10
      - The CI CPU budget did not close.
      - CI time

@@ -46,22 +46,23 @@ The run is the bench of `signoff/amiph.toml` at the corner given, through
 | gm | 40 to 60 uS | 45.1 to 57.1 uS | all four | met |
 | stability | at least 45 deg | 69.7 deg at worst | ff_3v6_m20C | met |
 | startup | at most 5 us | 2.04 us at worst | ss_3v0_85C | met |
-| wake | at most 50 us | 38.5 us | tt_3v3_27C | met at tt |
-| wake_settled | within 1 mV | 0.0002 mV | tt_3v3_27C | met at tt |
+| wake | at most 50 us | 38.51 us at worst | ss_3v0_m20C | met |
+| wake_settled | within 1 mV | 0.0032 mV at worst | ss_3v0_85C | met |
 | supply_active | at most 0.8 mA | 0.636 mA (VDDA 0.635 mA, VDDD 0.16 uA) | tt_3v3_27C | met |
 | supply_pd | at most 200 nA | 76.5 nA (VDDA 75.3 nA, VDDD 1.3 nA) | ff_3v6_m20C, 85 C | met |
 | function_tt | 1.0 to 1.5 uA/pH | 1.260 uA/pH | tt_3v3_27C | met |
-| function | 1.0 to 1.5 uA/pH | 1.263 uA/pH | tt_3v3_27C | met at tt |
+| function | 1.0 to 1.5 uA/pH | 1.126 to 1.424 uA/pH | ss_3v0_85C, ff_3v6_m20C | met |
 | model, logic, flow | | not built | | open |
 
-All figures are from the schematic, in the first `signoff run signoff/amiph.toml`
-of this revision, except that the top bench had run at tt_3v3_27C alone
-there; its other corners first run in CI. Further figures of the same run:
+All figures are from the schematic, in the `signoff run signoff/amiph.toml`
+of this revision that `.ci/run` made on a clean clone. Further figures of
+the same run:
 the Is2 knee is 0.19 to 0.23 V with 0.39 V or more of margin at pH 10.01
 (channel bench), IOUT at zero input is at most 0.0019 mV input-referred at
 VDDA 3.0 and 3.6 V (vi bench), both sources sit at 0.804 V at pH 7 with the
 reference from the sensor equation (top bench), and the largest enable-line
-voltage is 2.71 V active at tt_3v3_27C and 3.05 V in power-down at
+voltage is 2.71 V active at tt_3v3_27C, 3.00 V active at ff_3v6_m20C and
+3.05 V in power-down at
 ff_3v6_m20C, 85 C (top and powerdown benches). The typical sweep of IOUT
 against pH is `doc/sweep.png`, written by `make`.
 
