@@ -34,6 +34,36 @@ build/seq/seq.spice: rtl/seq.sv scripts/synth_seq.tcl
 	@test -s $@
 
 # ----------------------------------------------------------------------------
+# Core schematic for LVS, one file with its leaf cells
+# ----------------------------------------------------------------------------
+CORE_LEAVES := vds_source sink_is2 follower_amp follower_buf
+netlists: build/core/core.spice
+
+build/core/core.spice: $(CORE_LEAVES:%=build/xschem/%.spice) spice/channel.sp spice/core.sp
+	@mkdir -p build/core
+	cat $^ | grep -v '^\.include' > $@
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout picture
+all: layout
+layout: build/layout/core.gds
+picture: doc/layout.png
+
+# Magic writes no EXTBlock over its rppd resistors; extblock.py adds it
+build/layout/core.gds: layout/core.tcl layout/extblock.py
+	rm -f build/layout/core_magic.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
+	klayout -zz -r layout/extblock.py -rd source=build/layout/core_magic.gds -rd target=$@
+	@test -s $@
+
+doc/layout.png: build/layout/core.gds layout/picture.py
+	klayout -zz -r layout/picture.py -rd source=$< -rd target=$@
+	@test -s $@
+
+# ----------------------------------------------------------------------------
 # Typical sweep
 # ----------------------------------------------------------------------------
 .PHONY: sweep

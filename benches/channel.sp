@@ -1,13 +1,13 @@
 * channel: gain and linearity of both channels over pH at 58 mV/pH
 .include benches/readout.sp
 
-Vdda    vdda 0 {vdd}
-Vdds    vdds 0 {vddd}
+Vdda    vdda 0 dc {vdd} pwl(0 0 2u {vdd})
+Vdds    vdds 0 dc {vddd} pwl(0 0 2u {vddd})
 Vph     ph   0 7
 Vvg     vg   0 1.5
 Viout   iout vg 0
 Xro     vdda vdds 0 ref ph ph iout vn vo ns os nd od vn2 vn2c readout slope_n=58m slope_o=58m
-Xref    ref ns os refhold
+Xref    ref reftrim
 
 * Is2 replica on the same gate lines, for its knee
 Xknee   kn vn2 vn2c 0 sink_is2
@@ -15,6 +15,7 @@ Vkn     kn 0 1
 
 .control
 set tcorner = $temp
+source benches/equilibrium.ngs
 
 * knee: output voltage where the replica's current is 1 % below its value at 1 V
 op
@@ -26,11 +27,21 @@ let knee_at = -$iflat * 0.99
 meas dc knee_v when knee_i = knee_at fall=1
 set knee = "$&knee_v"
 
-* reference servoed at the run's temperature, then held for the sweep
+* reference servoed at 27 C and at the run's temperature
+option temp=27
+source benches/servo.ngs
+op
+let vref27 = v(ref)
+set vref27 = "$&vref27"
+option temp=$tcorner
+source benches/servo.ngs
 op
 let vref = v(ref)
-alter v.xref.vhold dc = $&vref
-alter v.xref.von dc = 0
+set vref = "$&vref"
+
+* reference held, sweep by continuation from pH 4.01
+alter v.xref.vuse dc = 0
+alter v.xref.vtrim dc = $vref
 dc vph 4.01 10.01 0.25
 let vt = 58m * (v(ph) - 7)
 
@@ -54,18 +65,11 @@ let margin = smin - $knee
 echo "is2_knee_v = $knee"
 echo "is2_margin_v = $&margin"
 
-* the same with the reference found at 27 C
-alter v.xref.von dc = 1
-alter vph dc = 7
-option temp=27
-op
-let vref27 = v(ref)
-alter v.xref.vhold dc = $&vref27
-alter v.xref.von dc = 0
-option temp=$tcorner
-alter vph dc = 10.01
-op
-let margin27 = v(ns) - $knee
+* the same with the reference found at 27 C, by the same continuation
+alter v.xref.vtrim dc = $vref27
+dc vph 4.01 10.01 0.5
+let last = length(v(ns)) - 1
+let margin27 = v(ns)[last] - $knee
 echo "is2_margin_held_v = $&margin27"
 .endc
 .end

@@ -1,49 +1,65 @@
 * drift: input-referred differential output from -20 to 85 C, reference held
 .include benches/readout.sp
 
-Vdda    vdda 0 {vdd}
-Vdds    vdds 0 {vddd}
+Vdda    vdda 0 dc {vdd} pwl(0 0 2u {vdd})
+Vdds    vdds 0 dc {vddd} pwl(0 0 2u {vddd})
 Vphn    phn  0 7
 Vpho    pho  0 7
 Vvg     vg   0 1.5
 Viout   iout vg 0
 Xro     vdda vdds 0 ref phn pho iout vn vo ns os nd od vn2 vn2c readout
-Xref    ref ns os refhold
+Xref    ref reftrim
 
 .control
-* reference found at 27 C and then held
+* reference found at 27 C, then held
+alter v.xref.vuse dc = 0
+alter v.xref.vtrim dc = -1.58
 option temp=27
+source benches/equilibrium.ngs
+option temp=27
+alter v.xref.vuse dc = 1
+source benches/servo.ngs
 op
 let vref = v(ref)
 set vref = "$&vref"
-alter v.xref.vhold dc = $vref
-alter v.xref.von dc = 0
+alter v.xref.vuse dc = 0
+alter v.xref.vtrim dc = $vref
 
-* input-referred output at each end, from the response to 5.5 mV
-option temp=-20
-op
-let cold0 = i(viout)
-set cold0 = "$&cold0"
-alter vphn dc = 7.1
-op
-let cold = $cold0 / ((i(viout) - $cold0) / 5.5m)
+* Each end is reached by continuation in temperature from 27 C, with the
+* nitride threshold at pH 7 and 7.1 at every step; the last two points give
+* the output and its response to 5.5 mV.
+dc vphn 7 7.1 0.1 temp 27 -20 -1
+let last = length(i(viout)) - 1
+let cold0 = i(viout)[last - 1]
+let cold = cold0 / ((i(viout)[last] - cold0) / 5.5m)
 set cold = "$&cold"
-alter vphn dc = 7
+set cold0 = "$&cold0"
 
-option temp=85
-op
-let hot0 = i(viout)
+dc vphn 7 7.1 0.1 temp 27 85 1
+let last = length(i(viout)) - 1
+let hot0 = i(viout)[last - 1]
+let hot = hot0 / ((i(viout)[last] - hot0) / 5.5m)
+set hot = "$&hot"
 set hot0 = "$&hot0"
-alter vphn dc = 7.1
-op
-let hot = $hot0 / ((i(viout) - $hot0) / 5.5m)
 
-let drift = (hot - $cold) * 1000
+* both ends again by Newton from the 27 C seed
+alter vphn dc = 7
+option temp = -20
+op
+let cold_check = (i(viout) - $cold0) * 1e9
+set cold_check = "$&cold_check"
+option temp = 85
+op
+let hot_check = (i(viout) - $hot0) * 1e9
+
+let drift = ($hot - $cold) * 1000
 let cold_mv = $cold * 1000
-let hot_mv = hot * 1000
+let hot_mv = $hot * 1000
 echo "drift_mv = $&drift"
 echo "diff_cold_mv = $&cold_mv"
 echo "diff_hot_mv = $&hot_mv"
 echo "vref_v = $vref"
+echo "cold_check_na = $cold_check"
+echo "hot_check_na = $&hot_check"
 .endc
 .end

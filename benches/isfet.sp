@@ -33,24 +33,28 @@ Cs      S   0   200p
 .ends isfet_oxi
 
 * ----------------------------------------------------------------------------
-* Reference from the sensor's own equation: a replica at 35 uA, Vds 0.4 V,
-* source 0.8 V, solved at the run's temperature. The replica's gate loop is
-* algebraic (no capacitance), so it holds during a transient.
+* Reference from the sensor's own equation: a replica held at Vds 0.4 V with
+* its source at 0.8 V, whose gate is driven until it carries 35 uA, at the
+* run's temperature. The gate node integrates the current error on 1 pF, so
+* it settles in tens of nanoseconds from any start, and at DC the replica
+* carries exactly 35 uA.
 * ----------------------------------------------------------------------------
 .subckt isfet_vref REF
 Vs      s   0   0.8
-Id      0   d   35u
+Vd      d   0   1.2
 Xcore   d   s   REF isfet_core
-Bref    REF 0   V = -1.5875 + 1e4*(V(d) - 1.2)
+Bset    0   REF I = 35u + I(Vd)
+Cset    REF 0   1p
 .ends isfet_vref
 
 * ----------------------------------------------------------------------------
-* Held reference: REF = V(hold) + V(on) * 1e5 * (0.8 - mean of sources).
-* With on = 1 it is the pH 7 servo; the bench then alters on to 0 and hold
-* to the value found, which holds the reference for the rest of the run.
+* Trimmed reference: the replica's value plus a trim that the bench sets
+* (benches/servo.ngs finds the trim that puts both sources at 0.8 V). With
+* use at 0 the trim alone is the reference, held at a value found earlier.
 * ----------------------------------------------------------------------------
-.subckt refhold REF SA SB
-Vhold   hold 0   -1.58
-Von     on   0   1
-Bref    REF  0   V = V(hold) + V(on)*1e5*(0.8 - (V(SA) + V(SB))/2)
-.ends refhold
+.subckt reftrim REF
+Xreplica rep isfet_vref
+Vtrim   trim 0   0
+Vuse    use  0   1
+Bref    REF  0   V = V(rep)*V(use) + V(trim)
+.ends reftrim

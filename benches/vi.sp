@@ -1,50 +1,47 @@
-* vi_conv transconductance and zero-input current with A1 drivers
-* ============================================================================
-* vi.sp    vi_conv Gm and zero-input output current
-* ============================================================================
+* vi: vi_conv transconductance and zero-input current behind the A1 followers
+.include spice/core.sp
+.include spice/core_wires.sp
 
 * ----------------------------------------------------------------------------
 * Supplies and enables
 * ----------------------------------------------------------------------------
-vdda   vdda    0        {vdd}
-vvi    vdda    vdda_vi  0
-vlogic vlogic  0        {vddd}
-
-* Enables sit at VDDL, one diode below VDDA
-ven    en_src  0  {vdd-0.7}
-venb   enb_src 0  0
-ren    en_src  en   1k
-renb   enb_src enb  1k
+Vdda    vdda    0  dc {vdd} pwl(0 0 2u {vdd})
+Vvi     vdda    vdda_vi 0
+Vdds    vdds    0  dc {vddd} pwl(0 0 2u {vddd})
+Rin     vdds    enin 1k
+Xlsb    vdda vdds 0 enin ben benb  level_shift
+Xlsf    vdda vdds 0 enin fen fenb  level_shift
 
 * ----------------------------------------------------------------------------
-* Bias
+* Bias and core; both sensor sources driven around 0.8 V
 * ----------------------------------------------------------------------------
-xbias vdda 0 en enb vp1 vp1c vn2 vn2c ibf1 ibf2 ibf3 ibf4 ibvi bias_okb bias_gen
-xload_f3 ibf3 ibf3 vdda vdda sg13_hv_pmos w=10u l=2u ng=1 m=1
-xload_f4 ibf4 ibf4 vdda vdda sg13_hv_pmos w=10u l=2u ng=1 m=1
-rokb     vlogic bias_okb 2.4meg
+Xbias   vdda 0 ben benb vp1 vp1c vn2 vn2c ibf1 ibf2 ibf3 ibf4 ibvi bias_okb  bias_gen
+Rok     vdds bias_okb 1meg
 
-* ----------------------------------------------------------------------------
-* A1 drivers, differential input around 0.8 V
-* ----------------------------------------------------------------------------
-vdiff  vd   0  0
-vcm    cm   0  0.8
-bsrc_o so   0  v = v(cm) + v(vd)/2
-bsrc_n sn   0  v = v(cm) - v(vd)/2
-rsrc_o so   in_o  100
-rsrc_n sn   in_n  100
+Vdiff   vd 0 0
+Vcm     cm 0 0.8
+Bso     so 0 V = V(cm) + V(vd)/2
+Bsn     sn 0 V = V(cm) - V(vd)/2
+Rso     so oxi_s 100
+Rsn     sn nit_s 100
+Cnd     nit_d 0 200p
+Cod     oxi_d 0 200p
 
-xa1_o vdda 0 en enb ibf1 in_o vo vo follower_buf
-xa1_n vdda 0 en enb ibf2 in_n vn vn follower_buf
+Xcore   vdda 0 fen fenb vp1 vp1c vn2 vn2c ibf1 ibf2 ibf3 ibf4
++       nit_d nit_d nit_s oxi_d oxi_d oxi_s vn vn vo vo  core
+Xcw     0 vp1 vp1c vn2 vn2c nit_d nit_s oxi_d oxi_s vn vo  core_wires
 
 * ----------------------------------------------------------------------------
 * Converter into the 1.5 V virtual ground
 * ----------------------------------------------------------------------------
-xvi   vdda_vi 0 en enb ibvi vo vn iout vi_conv
-vvg   iout 0 1.5
+Xvi     vdda_vi 0 fen fenb ibvi vo vn iout  vi_conv
+Vvg     iout 0 1.5
 
 .control
-dc vdiff -0.1 0.1 0.005
+source benches/equilibrium.ngs
+
+* Gm and output at zero input
+dc vdiff -0.02 0.02 0.005
 let iout = i(vvg)
 let gm = deriv(iout)
 meas dc gm_s   find gm   at=0
@@ -55,23 +52,22 @@ let iout0_mv = iout_0/gm_s*1e3
 echo "gm_us = $&gm_us"
 echo "iout0_na = $&iout0_na"
 echo "iout0_mv = $&iout0_mv"
-set gm_keep = $&gm_s
+set gm_keep = "$&gm_s"
 
 op
 let ivdda_ua = i(vvi)*1e6
 echo "ivdda_ua = $&ivdda_ua"
+let supply = v(vdda)
+set supply = "$&supply"
 
-* supply ends, same Gm
-alter vdda dc=3.0
-alter ven dc=2.3
-op
-let iout0_mv_3v0 = i(vvg)/$gm_keep*1e3
+* supply ends by continuation, same Gm; each sweep runs a step past its end
+dc vdda $supply 2.95 -0.05
+meas dc iout_3v0 find i(vvg) at=3.0
+let iout0_mv_3v0 = iout_3v0/$gm_keep*1e3
 echo "iout0_mv_3v0 = $&iout0_mv_3v0"
-
-alter vdda dc=3.6
-alter ven dc=2.9
-op
-let iout0_mv_3v6 = i(vvg)/$gm_keep*1e3
+dc vdda $supply 3.65 0.05
+meas dc iout_3v6 find i(vvg) at=3.6
+let iout0_mv_3v6 = iout_3v6/$gm_keep*1e3
 echo "iout0_mv_3v6 = $&iout0_mv_3v6"
 .endc
 .end

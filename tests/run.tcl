@@ -35,9 +35,10 @@ proc report {name ok detail} {
 
 # The bench deck with its first include replaced by a stand-in (or, for a
 # deck that takes its cells from signoff, with stand-in cells added), under
-# the corner header that signoff would give it.
+# the corner header that signoff would give it. Each case runs in a folder
+# of its own, because the DC benches write their seeded decks beside them,
+# and finds the project's ngspice scripts through the source path.
 proc run_bench {name deck standin {mode replace}} {
-    set temp 27
     global root folder
     set source [open [file join $root $deck] r]
     set text [read $source]
@@ -48,13 +49,23 @@ proc run_bench {name deck standin {mode replace}} {
     } else {
         regsub {^[^\n]*\n} $text "&.include $standin\n" text
     }
-    set run [file join $folder $name.sp]
+    regsub -all {(?n)^\.include\s+(?!/)(\S+)} $text ".include $root/\\1" text
+
+    set run_folder [file join $folder $name]
+    file delete -force $run_folder
+    file mkdir $run_folder
+    set init [open [file join $run_folder .spiceinit] w]
+    puts $init "setcs sourcepath = ( \$sourcepath $root )"
+    close $init
+
+    set run [file join $run_folder run.sp]
     set out [open $run w]
     regexp {^[^\n]*\n} $text title
-    puts $out "${title}.temp $temp\n.param vdd=3.3\n.param vddd=1.2\n[string range $text [string length $title] end]"
+    puts $out "${title}.temp 27\n.param vdd=3.3\n.param vddd=1.2\n[string range $text [string length $title] end]"
     close $out
     set log [file join $folder $name.log]
-    catch {exec ngspice -b $run >& $log}
+    set ::env(SPICE_USERINIT_DIR) $run_folder
+    catch {exec sh -c "cd '$run_folder' && ngspice -b run.sp" >& $log}
     set channel [open $log r]
     set text [read $channel]
     close $channel
@@ -162,8 +173,12 @@ set text [run_bench follower_known benches/follower.sp tests/cases/cells_two_pol
 expect follower_known $text [list \
     pm_deg#0  $pm2  0.2 \
     pm_deg#1  $pm1  0.2 \
+    pm_deg#2  $pm2  0.2 \
+    pm_deg#3  $pm1  0.2 \
     gbw_khz#0 $gbw2 [expr {$gbw2 * 0.01}] \
-    gbw_khz#1 $gbw1 [expr {$gbw1 * 0.01}]]
+    gbw_khz#1 $gbw1 [expr {$gbw1 * 0.01}] \
+    gbw_khz#2 $gbw2 [expr {$gbw2 * 0.01}] \
+    gbw_khz#3 $gbw1 [expr {$gbw1 * 0.01}]]
 
 # ----------------------------------------------------------------------------
 # top and sweep benches: wake-up, error at READY, slope, currents, worst gate

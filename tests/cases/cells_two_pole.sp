@@ -57,3 +57,8 @@ Rds     d   s   100k
 .subckt cparasitic PLUS MINUS c=0
 C1      PLUS MINUS {c}
 .ends cparasitic
+
+.subckt level_shift VDDA VDDS VSS IN EN ENB
+Ren     EN   IN  1k
+Renb    ENB  VSS 1k
+.ends level_shift
