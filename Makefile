@@ -64,25 +64,42 @@ doc/layout.png: build/layout/core.gds layout/picture.py
 	@test -s $@
 
 # ----------------------------------------------------------------------------
-# Typical sweep
+# Typical sweep, plotted from the sign-off run's log
 # ----------------------------------------------------------------------------
-.PHONY: sweep
-all: sweep
+SWEEP_LOG := build/signoff/amiph/spec/sweep/tt_3v3_27C/run.log
+.PHONY: plots sweep
+plots:
+	tclsh scripts/plot_sweep.tcl $(SWEEP_LOG) doc/sweep.png
 
+# the sweep alone, while working
 sweep: netlists
 	signoff sim signoff/amiph.toml sweep --corner tt_3v3_27C | tee build/sweep.txt
 	tclsh scripts/plot_sweep.tcl build/signoff/amiph.sim.sweep/spec/sweep/tt_3v3_27C/run.log doc/sweep.png
 
 # ----------------------------------------------------------------------------
+# Runs outside CI, recorded in doc/
+# ----------------------------------------------------------------------------
+.PHONY: crossings
+crossings: netlists layout
+	@mkdir -p build
+	@set -o pipefail; signoff run runs/crossings.toml | tee build/crossings.txt
+
+# ----------------------------------------------------------------------------
 # CI
 # ----------------------------------------------------------------------------
-.PHONY: test check signoff
-test: netlists check signoff
+.PHONY: test check rules signoff
+test: netlists layout check rules signoff plots
 
 check: netlists
 	tclsh tests/run.tcl
+	tclsh tests/rules.tcl
 
-signoff: netlists
+rules: layout
+	tclsh scripts/rules.tcl build/layout/core.gds core
+
+signoff: netlists layout
 	@set -o pipefail; signoff run signoff/amiph.toml | tee build/signoff.txt
+	@set -o pipefail; signoff run signoff/core.toml | tee build/signoff_core.txt
 	@echo "== signoff/pending"; cat signoff/pending
 	@tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	@tail -n 1 build/signoff_core.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'

@@ -1,6 +1,5 @@
 * follower: loop gain of every follower of the core with Tian's probe
 .include spice/core.sp
-.include spice/core_wires.sp
 .include benches/isfet.sp
 
 * ----------------------------------------------------------------------------
@@ -27,7 +26,6 @@ Xso     od os ref ph  isfet_oxi
 * to the follower's own inverting input and its load.
 Xcore   vdda 0 fen fenb vp1 vp1c vn2 vn2c ibf1 ibf2 ibf3 ibf4
 +       a2n nd ns a2o od os a1n vn a1o vo  core
-Xcw     0 vp1 vp1c vn2 vn2c nd ns od os vn vo  core_wires
 Vpa2n   a2n nd  dc 0 ac 0
 Ipa2n   0   nd  dc 0 ac 0
 Vpa1n   a1n vn  dc 0 ac 0

@@ -6,7 +6,6 @@
 * in volts; the oxide side uses the nitride model, so both sensors are the
 * same device unless the bench gives them other slopes.
 .include ../spice/core.sp
-.include ../spice/core_wires.sp
 .include isfet.sp
 
 .subckt readout VDDA VDDS VSS REF PHN PHO IOUT VN VO NS OS ND OD VN2 VN2C
@@ -21,7 +20,6 @@ Xlsf    VDDA VDDS VSS ENIN FEN FENB                              level_shift
 Xbias   VDDA VSS BEN BENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4 IBVI BIAS_OKB  bias_gen
 Xcore   VDDA VSS FEN FENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4
 +       ND ND NS OD OD OS VN VN VO VO                            core
-Xcw     VSS VP1 VP1C VN2 VN2C ND NS OD OS VN VO                  core_wires
 Xvi     VDDA VSS FEN FENB IBVI VO VN IOUT                        vi_conv
 Rok     VDDS BIAS_OKB 1meg
 

@@ -1,6 +1,5 @@
 * vi: vi_conv transconductance and zero-input current behind the A1 followers
 .include spice/core.sp
-.include spice/core_wires.sp
 
 * ----------------------------------------------------------------------------
 * Supplies and enables
@@ -29,7 +28,6 @@ Cod     oxi_d 0 200p
 
 Xcore   vdda 0 fen fenb vp1 vp1c vn2 vn2c ibf1 ibf2 ibf3 ibf4
 +       nit_d nit_d nit_s oxi_d oxi_d oxi_s vn vn vo vo  core
-Xcw     0 vp1 vp1c vn2 vn2c nit_d nit_s oxi_d oxi_s vn vo  core_wires
 
 * ----------------------------------------------------------------------------
 * Converter into the 1.5 V virtual ground

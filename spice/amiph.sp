@@ -2,7 +2,6 @@
 * amiph.sp    differential ISFET pH readout macro
 * ============================================================================
 .include core.sp
-.include core_wires.sp
 
 .subckt amiph VDDA VDDD VSS NIT_D NIT_S OXI_D OXI_S IOUT CLK RST_N PD READY
 
@@ -18,7 +17,6 @@ Xlsf    VDDA VDDS VSS FOL_EN_S FEN FENB                          level_shift
 Xbias   VDDA VSS BEN BENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4 IBVI BIAS_OKB  bias_gen
 Xcore   VDDA VSS FEN FENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4
 +       NIT_D NIT_D NIT_S OXI_D OXI_D OXI_S VN VN VO VO          core
-Xcw     VSS VP1 VP1C VN2 VN2C NIT_D NIT_S OXI_D OXI_S VN VO      core_wires
 Xvi     VDDA VSS FEN FENB IBVI VO VN IOUT                        vi_conv
 
 * wire loads

@@ -151,6 +151,28 @@ expect offset_missing $text {
     offset_mv      missing  0
 }
 
+# a stand-in with no equilibrium: the operating point fails and is never
+# taken from ngspice's transient fallback
+set text [run_bench offset_no_equilibrium benches/offset.sp tests/cases/readout_no_equilibrium.sp]
+expect offset_no_equilibrium $text {
+    offset_mv      missing  0
+}
+report "offset_no_equilibrium operating point fails" \
+    [regexp {could not be simulated} $text] "no failed operating point in the log"
+report "offset_no_equilibrium no transient operating point" \
+    [expr {![regexp {Transient op} $text]}] "the log holds a transient operating point"
+
+# ----------------------------------------------------------------------------
+# vi bench: Gm and zero-input current, at both supply ends
+# ----------------------------------------------------------------------------
+set text [run_bench vi_known benches/vi.sp tests/cases/cells_vi.sp prepend]
+expect vi_known $text {
+    gm_us          48       0.01
+    iout0_mv       0.5      1e-3
+    iout0_mv_3v0   0.4375   1e-3
+    iout0_mv_3v6   0.5625   1e-3
+}
+
 # ----------------------------------------------------------------------------
 # follower bench: phase margin of two known loops, in the bench's order
 # ----------------------------------------------------------------------------
