@@ -56,6 +56,15 @@ let uaph = (i1001 - i401) / 6 * 1e6
 echo "error_mv = $&error"
 echo "ua_per_ph = $&uaph"
 
+* settling from the follower enable to the last entry into the 1 mV band
+meas tran t_fol when v(xdut.fen) = 1 rise=1 td=5u
+let band = abs(i(viout) - i401) / sens * 1000
+meas tran t_band when band = 1 fall=last from=$&t_fol to=70u
+let settle = (t_band - t_fol) * 1e6
+let fol_at = (t_fol - 5u) * 1e6
+echo "settle_us = $&settle"
+echo "fol_en_us = $&fol_at"
+
 * both sources at pH 7
 meas tran vns avg v(nit_s) from=96u to=100u
 meas tran vos avg v(oxi_s) from=96u to=100u

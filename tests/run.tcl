@@ -214,7 +214,9 @@ foreach {case peak} {a 2.95 b 3.05} {
         active_ma     0.62     1e-4 \
         ivddd_ua      20       1e-3 \
         source_nit_v  0.79     1e-6 \
-        hv_gate_max_v $peak    1e-6]
+        hv_gate_max_v $peak    1e-6 \
+        settle_us     29.50064 1e-3 \
+        fol_en_us     8.50035  1e-3]
 }
 set text [run_bench sweep_line benches/sweep.sp tests/cases/amiph_sweep.sp]
 expect sweep_line $text {

@@ -120,3 +120,7 @@ C {lab_pin.sym} 400 690 0 0 {name=l74 lab=EN}
 C {lab_pin.sym} 440 720 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 440 690 0 1 {name=l76 lab=VSS}
 T {ENB inverter} 460 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 780 690 0 0 {name=CHOLD model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 780 660 0 1 {name=l77 lab=VDDL}
+C {lab_pin.sym} 780 720 0 1 {name=l78 lab=X}
+T {holds X at VDDL on a supply ramp, 73 fF} 820 630 0 0 0.2 0.2 {}

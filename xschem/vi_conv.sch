@@ -15,7 +15,7 @@ C {iopin.sym} -400 -250 0 0 {name=p5 lab=IB}
 C {ipin.sym} -280 -250 0 0 {name=p6 lab=INP}
 C {ipin.sym} -160 -250 0 0 {name=p7 lab=INN}
 C {opin.sym} -40 -250 0 0 {name=p8 lab=IOUT}
-C {sg13g2_pr/sg13_hv_pmos.sym} -300 -110 0 0 {name=MB1 l=10u w=50u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 -110 0 0 {name=MB1 l=20u w=100u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 -140 0 1 {name=l1 lab=VDDA}
 C {lab_pin.sym} -320 -110 0 0 {name=l2 lab=VP}
 C {lab_pin.sym} -280 -80 0 1 {name=l3 lab=YB}
@@ -37,7 +37,7 @@ C {lab_pin.sym} 760 -110 0 0 {name=l12 lab=EN}
 C {lab_pin.sym} 800 -80 0 1 {name=l13 lab=IB}
 C {lab_pin.sym} 800 -110 0 1 {name=l14 lab=VSS}
 T {enable switch} 820 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1140 -110 0 0 {name=MB2 l=10u w=25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 -110 0 0 {name=MB2 l=20u w=50u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 -140 0 1 {name=l15 lab=VDDA}
 C {lab_pin.sym} 1120 -110 0 0 {name=l16 lab=VP}
 C {lab_pin.sym} 1160 -80 0 1 {name=l17 lab=YB2}
@@ -77,24 +77,24 @@ C {lab_pin.sym} 1120 90 0 0 {name=l38 lab=VNB}
 C {lab_pin.sym} 1160 120 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 1160 90 0 1 {name=l40 lab=VSS}
 T {stack bottom} 1180 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 90 0 0 {name=MT1 l=10u w=100u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 90 0 0 {name=MT1 l=20u w=200u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 60 0 1 {name=l41 lab=VDDA}
 C {lab_pin.sym} 1480 90 0 0 {name=l42 lab=VP}
 C {lab_pin.sym} 1520 120 0 1 {name=l43 lab=T1}
 C {lab_pin.sym} 1520 90 0 1 {name=l44 lab=VDDA}
-T {0.07 % at 0.35 V Vov} 1540 30 0 0 0.2 0.2 {}
+T {0.035 % at 0.35 V Vov} 1540 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -300 290 0 0 {name=MT1C l=2u w=200u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 260 0 1 {name=l45 lab=T1}
 C {lab_pin.sym} -320 290 0 0 {name=l46 lab=VPC}
 C {lab_pin.sym} -280 320 0 1 {name=l47 lab=S1}
 C {lab_pin.sym} -280 290 0 1 {name=l48 lab=T1}
 T {tail cascode} -260 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 60 290 0 0 {name=MT2 l=10u w=100u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 290 0 0 {name=MT2 l=20u w=200u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 260 0 1 {name=l49 lab=VDDA}
 C {lab_pin.sym} 40 290 0 0 {name=l50 lab=VP}
 C {lab_pin.sym} 80 320 0 1 {name=l51 lab=T2}
 C {lab_pin.sym} 80 290 0 1 {name=l52 lab=VDDA}
-T {0.07 % at 0.35 V Vov} 100 230 0 0 0.2 0.2 {}
+T {0.035 % at 0.35 V Vov} 100 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 290 0 0 {name=MT2C l=2u w=200u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 260 0 1 {name=l53 lab=T2}
 C {lab_pin.sym} 400 290 0 0 {name=l54 lab=VPC}
@@ -123,13 +123,13 @@ C {lab_pin.sym} -320 490 0 0 {name=l68 lab=VNC}
 C {lab_pin.sym} -280 520 0 1 {name=l69 lab=X1}
 C {lab_pin.sym} -280 490 0 1 {name=l70 lab=VSS}
 T {wide-swing cascode} -260 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 60 490 0 0 {name=MN1A l=10u w=100u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 490 0 0 {name=MN1A l=20u w=200u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 460 0 1 {name=l71 lab=X1}
 C {lab_pin.sym} 40 490 0 0 {name=l72 lab=D1}
 C {lab_pin.sym} 80 520 0 1 {name=l73 lab=Z1}
 C {lab_pin.sym} 80 490 0 1 {name=l74 lab=VSS}
-T {stack, 0.1 % at L 20u} 100 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 490 0 0 {name=MN1B l=10u w=100u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {stack, 0.05 % at L 40u} 100 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 490 0 0 {name=MN1B l=20u w=200u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 460 0 1 {name=l75 lab=Z1}
 C {lab_pin.sym} 400 490 0 0 {name=l76 lab=D1}
 C {lab_pin.sym} 440 520 0 1 {name=l77 lab=VSS}
@@ -147,13 +147,13 @@ C {lab_pin.sym} 1120 490 0 0 {name=l84 lab=VNC}
 C {lab_pin.sym} 1160 520 0 1 {name=l85 lab=X3}
 C {lab_pin.sym} 1160 490 0 1 {name=l86 lab=VSS}
 T {output cascode} 1180 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 490 0 0 {name=MN3A l=10u w=100u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 490 0 0 {name=MN3A l=20u w=200u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 460 0 1 {name=l87 lab=X3}
 C {lab_pin.sym} 1480 490 0 0 {name=l88 lab=D1}
 C {lab_pin.sym} 1520 520 0 1 {name=l89 lab=Z3}
 C {lab_pin.sym} 1520 490 0 1 {name=l90 lab=VSS}
 T {stack} 1540 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -300 690 0 0 {name=MN3B l=10u w=100u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 690 0 0 {name=MN3B l=20u w=200u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 660 0 1 {name=l91 lab=Z3}
 C {lab_pin.sym} -320 690 0 0 {name=l92 lab=D1}
 C {lab_pin.sym} -280 720 0 1 {name=l93 lab=VSS}
@@ -165,13 +165,13 @@ C {lab_pin.sym} 40 690 0 0 {name=l96 lab=VNC}
 C {lab_pin.sym} 80 720 0 1 {name=l97 lab=X2}
 C {lab_pin.sym} 80 690 0 1 {name=l98 lab=VSS}
 T {wide-swing cascode} 100 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 690 0 0 {name=MN2A l=10u w=100u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 690 0 0 {name=MN2A l=20u w=200u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 660 0 1 {name=l99 lab=X2}
 C {lab_pin.sym} 400 690 0 0 {name=l100 lab=D2}
 C {lab_pin.sym} 440 720 0 1 {name=l101 lab=Z2}
 C {lab_pin.sym} 440 690 0 1 {name=l102 lab=VSS}
 T {stack} 460 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 690 0 0 {name=MN2B l=10u w=100u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 690 0 0 {name=MN2B l=20u w=200u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 660 0 1 {name=l103 lab=Z2}
 C {lab_pin.sym} 760 690 0 0 {name=l104 lab=D2}
 C {lab_pin.sym} 800 720 0 1 {name=l105 lab=VSS}
@@ -189,36 +189,36 @@ C {lab_pin.sym} 1480 690 0 0 {name=l112 lab=VNC}
 C {lab_pin.sym} 1520 720 0 1 {name=l113 lab=X4}
 C {lab_pin.sym} 1520 690 0 1 {name=l114 lab=VSS}
 T {cascode} 1540 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -300 890 0 0 {name=MN4A l=10u w=100u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 890 0 0 {name=MN4A l=20u w=200u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 860 0 1 {name=l115 lab=X4}
 C {lab_pin.sym} -320 890 0 0 {name=l116 lab=D2}
 C {lab_pin.sym} -280 920 0 1 {name=l117 lab=Z4}
 C {lab_pin.sym} -280 890 0 1 {name=l118 lab=VSS}
 T {stack} -260 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 60 890 0 0 {name=MN4B l=10u w=100u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 890 0 0 {name=MN4B l=20u w=200u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 860 0 1 {name=l119 lab=Z4}
 C {lab_pin.sym} 40 890 0 0 {name=l120 lab=D2}
 C {lab_pin.sym} 80 920 0 1 {name=l121 lab=VSS}
 C {lab_pin.sym} 80 890 0 1 {name=l122 lab=VSS}
 T {stack} 100 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 890 0 0 {name=MP1 l=10u w=100u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 890 0 0 {name=MP1 l=20u w=200u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 860 0 1 {name=l123 lab=VDDA}
 C {lab_pin.sym} 400 890 0 0 {name=l124 lab=PG}
 C {lab_pin.sym} 440 920 0 1 {name=l125 lab=Y1}
 C {lab_pin.sym} 440 890 0 1 {name=l126 lab=VDDA}
-T {0.07 % at 0.35 V Vov} 460 830 0 0 0.2 0.2 {}
+T {0.035 % at 0.35 V Vov} 460 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 890 0 0 {name=MP1C l=2u w=200u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 860 0 1 {name=l127 lab=Y1}
 C {lab_pin.sym} 760 890 0 0 {name=l128 lab=VPC}
 C {lab_pin.sym} 800 920 0 1 {name=l129 lab=PG}
 C {lab_pin.sym} 800 890 0 1 {name=l130 lab=Y1}
 T {wide-swing cascode} 820 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1140 890 0 0 {name=MP2 l=10u w=100u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 890 0 0 {name=MP2 l=20u w=200u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 860 0 1 {name=l131 lab=VDDA}
 C {lab_pin.sym} 1120 890 0 0 {name=l132 lab=PG}
 C {lab_pin.sym} 1160 920 0 1 {name=l133 lab=Y2}
 C {lab_pin.sym} 1160 890 0 1 {name=l134 lab=VDDA}
-T {0.07 % at 0.35 V Vov} 1180 830 0 0 0.2 0.2 {}
+T {0.035 % at 0.35 V Vov} 1180 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 890 0 0 {name=MP2C l=2u w=200u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 860 0 1 {name=l135 lab=Y2}
 C {lab_pin.sym} 1480 890 0 0 {name=l136 lab=VPC}

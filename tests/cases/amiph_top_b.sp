@@ -5,7 +5,8 @@
 * release. IOUT is -3.73 uA at READY, -3.75 uA settled at pH 4.01, 0 at
 * 7.00 and +3.75 uA at 10.01: 1.25 uA/pH and an error at READY of 20 nA over
 * 50.040 uS, 0.39968 mV. Supplies draw 0.6 mA and 20 uA. The enable lines
-* peak at 3.05, 2.80, 2.85 and 2.95 V, the largest first.
+* peak at 3.05, 2.80, 2.85 and 2.95 V, the largest first. Settling is as in
+* amiph_top_a.sp: 29.50064 us from the follower enable.
 .subckt amiph VDDA VDDD VSS NIT_D NIT_S OXI_D OXI_S IOUT CLK RST_N PD READY
 Vready  READY VSS PWL(0 0 43u 0 43.01u 1.2)
 Iout    VSS IOUT PWL(0 0 43u 0 43.001u -3.73u 60u -3.73u 60.001u -3.75u 71u -3.75u 72u 0 101u 0 102u 3.75u)
@@ -20,6 +21,6 @@ Rrst    RST_N VSS 1meg
 Rpd     PD    VSS 1meg
 Vben    ben   VSS PWL(0 0 10u 3.05)
 Vbenb   benb  VSS PWL(0 0 10u 2.80)
-Vfen    fen   VSS PWL(0 0 10u 2.85)
+Vfen    fen   VSS PWL(0 0 13.5u 0 13.501u 2.85)
 Vfenb   fenb  VSS PWL(0 0 10u 2.95)
 .ends amiph

@@ -45,8 +45,12 @@ Rset    A    S   20k
 Iis2    S    VSS 55u
 .ends sink_is2
 
+* the converter's inputs load A1 with 1 pF each, whose pole behind A1's
+* 1 ohm lies far above the loops' unity frequencies
 .subckt vi_conv VDDA VSS EN ENB IB INP INN IOUT
 Gvi     VSS  IOUT INP INN 50u
+Cinp    INP  VSS 1p
+Cinn    INN  VSS 1p
 Rib     IB   VDDA 500k
 .ends vi_conv
 

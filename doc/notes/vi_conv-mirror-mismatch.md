@@ -1,0 +1,34 @@
+# vi_conv: mirror mismatch, the largest share of the offset
+
+## Figure
+With operating points found by Newton, the offset bench at tt_3v3_27C
+gives 3 sigma of 4.6 mV over 100 samples (sigma 1.53 mV), which meets the
+specification's 6 mV but not the 3 mV stretch row. The plan's budget was
+sigma 1.17 mV.
+
+## Cause
+Mismatch switched on in one block at a time (the kit's `mm_ok` on every
+other device, samples 1 to 30 of the same seeds) gives each block's share
+of the offset's sigma, in `doc/offset_shares.rst`. vi_conv is the largest
+at 1.18 mV, and inside it the cascoded NMOS mirrors give 1.06 mV, against
+0.46 mV for the PMOS mirror, 0.43 mV for the tails and 0.20 mV for the
+input pair. Each NMOS mirror device was 100/20 um (two 100/10 um in
+series), at about 0.2 V of overdrive, where a current error of about 0.2 %
+per mirror follows from the kit's 7 mV um threshold coefficient.
+
+## Attempt 1: four times the area in the vi_conv mirrors and tails
+Every mirror device (NMOS and PMOS) and both tails are now 200/20 um
+units, two in series for the NMOS ones, at the same width over length, so
+the overdrives, the cascode bias densities and the drain voltages of the
+input pair stay as they were; the tail reference MB1 and the cascode bias
+leg MB2 take the same length. Gm and the output at zero input do not move
+(45.1 to 57.0 uS; at most 0.0015 mV at VDDA 3.0 and 3.6 V, bench `vi`).
+The offset at tt_3v3_27C falls to sigma 1.15 mV, 3 sigma -3.52 to
++3.38 mV, with the core extracted (`signoff sim signoff/amiph.toml offset
+--corner tt_3v3_27C`). The 3 mV stretch row is still missed by 0.5 mV.
+
+## Next
+Is2 (0.85 mV) is then the largest share. Halving its main devices' width
+over length at twice the area would bring it near 0.45 mV, at the cost of
+a longer Is2 row in the drawn core and a new cascode bias; the knee has
+0.3 V of room below the specification's 0.52 V.
