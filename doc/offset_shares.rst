@@ -1,0 +1,101 @@
+.. ============================================================================
+.. offset_shares.rst    each block's share of the offset
+.. ============================================================================
+
+======================
+amiph offset shares
+======================
+
+1 Method
+========
+
+The offset bench was run with the kit's mismatch models switched on in one
+block at a time and off (``mm_ok=0``) on every other device, on mismatch
+samples 1 to 30 at tt_3v3_27C, from the decks of a ``signoff sim`` of the
+offset bench. The operating points were found by Newton from a settled
+power-up. The core was the schematic and vi_conv its first cut. The
+figure is the sigma of the input-referred differential offset over the
+30 samples; the sum of squares of the shares is checked against the full
+run, whose sigma was 1.53 mV over 100 samples.
+
+2 Blocks
+========
+
+The table gives each block's share, largest first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 42
+
+   * - Block
+     - Sigma (mV)
+     - Mean (mV)
+     - Devices
+   * - vi_conv
+     - 1.177
+     - -0.20
+     - pair, tails, cascoded NMOS and PMOS mirrors, bias legs
+   * - sink_is2 (Is2)
+     - 0.853
+     - 0.00
+     - four 112.5/10 um units and their cascodes, each channel
+   * - follower_buf (A1)
+     - 0.533
+     - -0.09
+     - input pair of four 32.5/10 um units a side, mirror, output stage
+   * - vds_source, MOS (Is1)
+     - 0.500
+     - -0.02
+     - four 18/7.2 um units and their cascodes, each channel
+   * - follower_amp (A2)
+     - 0.163
+     - -0.03
+     - as A1, with the larger output stage
+   * - vds_source, rppd (Rset)
+     - 0.084
+     - -0.02
+     - four 4/76.6 um units in series, each channel
+   * - bias_gen, level_shift
+     - 0.000
+     - 0.00
+     - common to both channels
+
+The shares add in squares to 1.64 mV against the 1.53 mV of the full run.
+Inside vi_conv, on the same samples:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 42
+
+   * - Part of vi_conv
+     - Sigma (mV)
+     - Mean (mV)
+     - Devices
+   * - NMOS mirrors
+     - 1.057
+     - -0.16
+     - 100/10 um pairs in series under their cascodes
+   * - PMOS mirror
+     - 0.464
+     - -0.03
+     - 100/10 um under its cascodes
+   * - Tails
+     - 0.43 (13 samples)
+     - -0.18
+     - 100/10 um under their cascodes
+   * - Input pair
+     - 0.202
+     - 0.00
+     - 400/2 um
+   * - Degeneration resistor
+     - 0.000
+     - 0.00
+     - one rppd
+
+3 Action
+========
+
+The vi_conv mirrors and tails were given four times their area at the same
+width over length (``doc/notes/vi_conv-mirror-mismatch.md``), which brings
+the full offset to sigma 1.15 mV at tt_3v3_27C with the core extracted.
+Is2 is then the largest share.
