@@ -80,8 +80,8 @@ Inside vi_conv, on the same samples:
      - -0.03
      - 100/10 um under its cascodes
    * - Tails
-     - 0.43 (13 samples)
-     - -0.18
+     - 0.393
+     - -0.03
      - 100/10 um under their cascodes
    * - Input pair
      - 0.202

@@ -11,7 +11,7 @@ Mismatch switched on in one block at a time (the kit's `mm_ok` on every
 other device, samples 1 to 30 of the same seeds) gives each block's share
 of the offset's sigma, in `doc/offset_shares.rst`. vi_conv is the largest
 at 1.18 mV, and inside it the cascoded NMOS mirrors give 1.06 mV, against
-0.46 mV for the PMOS mirror, 0.43 mV for the tails and 0.20 mV for the
+0.46 mV for the PMOS mirror, 0.39 mV for the tails and 0.20 mV for the
 input pair. Each NMOS mirror device was 100/20 um (two 100/10 um in
 series), at about 0.2 V of overdrive, where a current error of about 0.2 %
 per mirror follows from the kit's 7 mV um threshold coefficient.
