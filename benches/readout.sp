@@ -8,6 +8,9 @@
 .include ../spice/core.sp
 .include isfet.sp
 
+* one Is2 unit as the schematic draws it, for the channel bench's knee replica
+.include ../build/xschem/sink_is2.spice
+
 .subckt readout VDDA VDDS VSS REF PHN PHO IOUT VN VO NS OS ND OD VN2 VN2C
 + slope_n=55m slope_o=55m
 
