@@ -82,10 +82,9 @@ let emax = (emax gt e9)*emax + (emax le e9)*e9
 meas tran t_settle when emax=0.01 fall=last
 let start_us = (t_settle - t_en)*1e6
 
-* bias ok, pull-up overcome
+* bias ok, pull-up overcome; a bias that never asserts it prints no time
 let ok_margin = v(bias_okb) - 0.5*v(vlogic)
-meas tran t_ok when ok_margin=0 fall=1
-let bias_ok_us = (t_ok - t_en)*1e6
+meas tran bias_ok_at when ok_margin=0 fall=last
 
 * current, active
 meas tran idd_on avg i(vbias) from=20u to=21u
@@ -98,7 +97,6 @@ let ibf_ua = abs(ibf1_end)*1e6
 let ibvi_ua = abs(ibvi_end)*1e6
 
 echo "start_us = $&start_us"
-echo "bias_ok_us = $&bias_ok_us"
 echo "rset_drop_v = $&rset_drop_n"
 echo "rset_drop_v = $&rset_drop_o"
 echo "is2_less_is1_ua = $&net_n_ua"

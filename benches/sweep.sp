@@ -8,9 +8,9 @@
 Vdda    vdda  0 PWL(0 0 2u {vdd})
 Vddd    vddd  0 PWL(0 0 2u {vddd})
 
-* PD released at 5 us, raised at 150 us for 10 us; the clock runs while
+* PD released at 5 us, raised at 110 us for 10 us; the clock runs while
 * READY is low
-Vpd     pd_s  0 PWL(0 0 2u {vddd} 5u {vddd} 5.005u 0 150u 0 150.005u {vddd} 160u {vddd} 160.005u 0)
+Vpd     pd_s  0 PWL(0 0 2u {vddd} 5u {vddd} 5.005u 0 110u 0 110.005u {vddd} 120u {vddd} 120.005u 0)
 Vrst    rst_s 0 PWL(0 0 3u 0 3.005u {vddd})
 Vclk    clk_r 0 PULSE(0 {vddd} 0.5u 5n 5n 495n 1u)
 Bclk    clk_s 0 V = V(clk_r) * (V(ready) < 0.5*{vddd} ? 1 : 0)
@@ -20,7 +20,7 @@ Rclk    clk_s clk 1k
 Cready  ready 0 1p
 
 * buffers: 4.01 through wake-up, then 6.86, 7.00, 9.18, 10.01
-Vph     ph 0 PWL(0 4.01 60u 4.01 61u 6.86 85u 6.86 86u 7.00 105u 7.00 106u 9.18 125u 9.18 126u 10.01)
+Vph     ph 0 PWL(0 4.01 45u 4.01 46u 6.86 61u 6.86 62u 7.00 77u 7.00 78u 9.18 93u 9.18 94u 10.01)
 
 Xref    ref isfet_vref
 Xsn     nit_d nit_s ref ph isfet_nit
@@ -34,22 +34,22 @@ Xdut    vdda vddd 0 nit_d nit_s oxi_d oxi_s iout clk rst pd ready amiph
 * the project's gear settings (doc/notes/seq-transient-nan.md), so the
 * whole-circuit transients integrate with trap and a tighter tolerance.
 .option method=trap reltol=1e-5 trtol=1
-.tran 20n 220u uic
+.tran 20n 165u uic
 .control
 run
-meas tran i1 avg i(viout) from=56u to=60u
-meas tran i2 avg i(viout) from=81u to=85u
-meas tran i3 avg i(viout) from=101u to=105u
-meas tran i4 avg i(viout) from=121u to=125u
-meas tran i5 avg i(viout) from=146u to=150u
-meas tran i6 avg i(viout) from=216u to=220u
+meas tran i1 avg i(viout) from=41u to=45u
+meas tran i2 avg i(viout) from=57u to=61u
+meas tran i3 avg i(viout) from=73u to=77u
+meas tran i4 avg i(viout) from=89u to=93u
+meas tran i5 avg i(viout) from=105u to=109u
+meas tran i6 avg i(viout) from=161u to=165u
 
 * least-squares slope over the buffers, in a plot of its own so that the
 * table prints without the time axis; each value is bracketed, because
 * compose reads "a -b" as a difference
 let back = (i6 - i5) * 1e9
 meas tran t_ready2 when v(ready) = 0.6 rise=2
-let wake2 = (t_ready2 - 160u) * 1e6
+let wake2 = (t_ready2 - 120u) * 1e6
 echo "repeat_after_pd_na = $&back"
 echo "wake_again_us = $&wake2"
 set buffers = "($&i1) ($&i2) ($&i3) ($&i4) ($&i5)"

@@ -19,7 +19,7 @@ Rclk    clk_s clk 1k
 Cready  ready 0 1p
 
 * pH 4.01 through wake-up, then 7.00 and 10.01
-Vph     ph 0 PWL(0 4.01 70u 4.01 71u 7.00 100u 7.00 101u 10.01)
+Vph     ph 0 PWL(0 4.01 50u 4.01 51u 7.00 70u 7.00 71u 10.01)
 
 * sensors and reference
 Xref    ref isfet_vref
@@ -36,7 +36,7 @@ Xdut    vdda vddd 0 nit_d nit_s oxi_d oxi_s iout clk rst pd ready amiph
 * the project's gear settings (doc/notes/seq-transient-nan.md), so the
 * whole-circuit transients integrate with trap and a tighter tolerance.
 .option method=trap reltol=1e-5 trtol=1
-.tran 20n 130u uic
+.tran 20n 90u uic
 .control
 run
 
@@ -46,9 +46,9 @@ let wake = (t_ready - 5u) * 1e6
 echo "wake_us = $&wake"
 
 * settled values at each pH
-meas tran i401 avg i(viout) from=66u to=70u
-meas tran i700 avg i(viout) from=96u to=100u
-meas tran i1001 avg i(viout) from=126u to=130u
+meas tran i401 avg i(viout) from=46u to=50u
+meas tran i700 avg i(viout) from=66u to=70u
+meas tran i1001 avg i(viout) from=86u to=90u
 meas tran iready find i(viout) at=$&t_ready
 let sens = (i1001 - i401) / 0.14988
 let error = (iready - i401) / sens * 1000
@@ -59,21 +59,21 @@ echo "ua_per_ph = $&uaph"
 * settling from the follower enable to the last entry into the 1 mV band
 meas tran t_fol when v(xdut.fen) = 1 rise=1 td=5u
 let band = abs(i(viout) - i401) / sens * 1000
-meas tran t_band when band = 1 fall=last from=$&t_fol to=70u
+meas tran t_band when band = 1 fall=last from=$&t_fol to=50u
 let settle = (t_band - t_fol) * 1e6
 let fol_at = (t_fol - 5u) * 1e6
 echo "settle_us = $&settle"
 echo "fol_en_us = $&fol_at"
 
 * both sources at pH 7
-meas tran vns avg v(nit_s) from=96u to=100u
-meas tran vos avg v(oxi_s) from=96u to=100u
+meas tran vns avg v(nit_s) from=66u to=70u
+meas tran vos avg v(oxi_s) from=66u to=70u
 echo "source_nit_v = $&vns"
 echo "source_oxi_v = $&vos"
 
 * supply currents, active
-meas tran ia avg i(vdda) from=90u to=100u
-meas tran id avg i(vddd) from=90u to=100u
+meas tran ia avg i(vdda) from=60u to=70u
+meas tran id avg i(vddd) from=60u to=70u
 let active = -(ia + id) * 1000
 let ia_ma = -ia * 1000
 let id_ua = -id * 1e6

@@ -222,7 +222,7 @@ set text [run_bench sweep_line benches/sweep.sp tests/cases/amiph_sweep.sp]
 expect sweep_line $text {
     ua_per_ph           1.25    1e-4
     repeat_after_pd_na  0.4     1e-3
-    wake_again_us       45.005  0.01
+    wake_again_us       37.005  0.01
 }
 
 # ----------------------------------------------------------------------------

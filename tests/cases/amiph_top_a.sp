@@ -11,7 +11,7 @@
 * settling.
 .subckt amiph VDDA VDDD VSS NIT_D NIT_S OXI_D OXI_S IOUT CLK RST_N PD READY
 Vready  READY VSS PWL(0 0 43u 0 43.01u 1.2)
-Iout    VSS IOUT PWL(0 0 43u 0 43.001u -3.73u 60u -3.73u 60.001u -3.75u 71u -3.75u 72u 0 101u 0 102u 3.75u)
+Iout    VSS IOUT PWL(0 0 43u 0 43.001u -3.73u 45u -3.73u 45.001u -3.75u 51u -3.75u 52u 0 71u 0 72u 3.75u)
 Ia      VDDA VSS 0.6m
 Id      VDDD VSS 20u
 Vns     NIT_S VSS 0.79
