@@ -28,14 +28,14 @@ alter v.xref.vtrim dc = $vref
 * Each end is reached by continuation in temperature from 27 C, with the
 * nitride threshold at pH 7 and 7.1 at every step; the last two points give
 * the output and its response to 5.5 mV.
-dc vphn 7 7.1 0.1 temp 27 -20 -1
+dc vphn 7 7.1 0.1 temp 27 -20 -4.7
 let last = length(i(viout)) - 1
 let cold0 = i(viout)[last - 1]
 let cold = cold0 / ((i(viout)[last] - cold0) / 5.5m)
 set cold = "$&cold"
 set cold0 = "$&cold0"
 
-dc vphn 7 7.1 0.1 temp 27 85 1
+dc vphn 7 7.1 0.1 temp 27 85 5.8
 let last = length(i(viout)) - 1
 let hot0 = i(viout)[last - 1]
 let hot = hot0 / ((i(viout)[last] - hot0) / 5.5m)
