@@ -1,8 +1,8 @@
 * bias start-up from discharged gate lines with the core loads
+* ============================================================================
+* bias.sp    bias_gen start-up from discharged nodes into the core
+* ============================================================================
 .include spice/core.sp
-* ============================================================================
-* bias.sp    bias_gen start-up, currents and power-down
-* ============================================================================
 
 * ----------------------------------------------------------------------------
 * Supplies and enable

@@ -1,4 +1,7 @@
 * follower: loop gain of every follower of the core with Tian's probe
+* ============================================================================
+* follower.sp    follower loop gain with Tian's probe
+* ============================================================================
 .include spice/core.sp
 .include benches/isfet.sp
 

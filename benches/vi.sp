@@ -1,4 +1,7 @@
 * vi: vi_conv transconductance and zero-input current behind the A1 followers
+* ============================================================================
+* vi.sp    vi_conv Gm and zero-input output current
+* ============================================================================
 .include spice/core.sp
 
 * ----------------------------------------------------------------------------
