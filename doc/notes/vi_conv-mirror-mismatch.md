@@ -32,3 +32,15 @@ Is2 (0.85 mV) is then the largest share. Halving its main devices' width
 over length at twice the area would bring it near 0.45 mV, at the cost of
 a longer Is2 row in the drawn core and a new cascode bias; the knee has
 0.3 V of room below the specification's 0.52 V.
+
+## Attempt 2: Is2 main devices at twice the length
+The four Is2 main units of each channel and the replica MM2 in bias_gen
+went from 112.5/10 to 112.5/20 um, the same width at half the width over
+length: the overdrive rises and the area doubles. On the same 30 mismatch
+samples at tt_3v3_27C, with the schematic core, 3 sigma went from
+-3.62/+3.27 mV to -2.95/+2.64 mV. The Is2 knee rose from 0.23 to 0.27 V at
+ss_3v0_85C, well inside 0.52 V, and gain and linearity did not move. The
+bias start-up, however, took 5.17 us at ss_3v0_m20C against the locked
+5 us, because the Is2 gate line carries twice the gate area on the same
+13.75 uA master leg. Not adopted. Runs: `signoff sim` of offset, bias and
+channel on a scratch copy with a configuration of the schematic core.
