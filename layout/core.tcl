@@ -13,7 +13,7 @@
 set size(is1)          {pmos      18      7.2     2   4}   ;# vds_source XM1 to XM4
 set size(is1_cascode)  {pmos      20      2       2   4}   ;# vds_source XM5 to XM8
 set size(rset)         {rppd      4       76.6    1   4}   ;# vds_source XR1 to XR4
-set size(is2)          {nmos      112.5   10      4   4}   ;# sink_is2 XM1 to XM4
+set size(is2)          {nmos      112.5   19      2   4}   ;# sink_is2 XM1 to XM4
 set size(is2_cascode)  {nmos      100     3       4   4}   ;# sink_is2 XM5 to XM8
 set size(pair2)        {pmos      32.5    10      2   4}   ;# A2 XMP1A to XMP2D
 set size(pair1)        {pmos      32.5    10      2   4}   ;# A1 XMP1A to XMP2D

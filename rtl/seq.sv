@@ -5,7 +5,7 @@
 
 module seq #(
     parameter int BIAS_CYCLES   = 4,
-    parameter int SETTLE_CYCLES = 30
+    parameter int SETTLE_CYCLES = 26
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -35,6 +35,9 @@ module seq #(
     logic                  clear_n;
     logic                  running;
     logic                  bias_ok;
+    logic                  held_clear_n;
+    logic                  held;
+    logic                  start_settle;
 
     // power-down, reset and power-on clear all clear asynchronously
     assign clear_n = rst_n & ~pd & por_n;
@@ -54,6 +57,20 @@ module seq #(
     end
     assign bias_ok = ok_sync[1];
 
+    // bias_ok held since SETTLE began
+    // A loss of bias_ok clears the flag at once, without a clock edge, since
+    // the clock may already be stopped in READY. The clear is normally
+    // released while D is low, because bias_ok takes two cycles through its
+    // synchroniser; only a pulse inside the last cycle of BIAS can meet a
+    // rising D, and a flag that then resolves low sends SETTLE back to OFF.
+    assign held_clear_n = clear_n & ~bias_ok_n;
+    assign start_settle = (state == BIAS) && (count >= COUNT_BITS'(BIAS_CYCLES)) && bias_ok;
+
+    always_ff @(posedge clk or negedge held_clear_n) begin
+        if (!held_clear_n) held <= 1'b0;
+        else               held <= start_settle | (held & state[1]);
+    end
+
     // state and shared counter
     always_ff @(posedge clk or negedge clear_n) begin
         if (!clear_n) begin
@@ -66,19 +83,18 @@ module seq #(
                     if (running) state <= BIAS;
                 end
                 BIAS: begin
-                    if (count < COUNT_BITS'(BIAS_CYCLES)) count <= count + 1'b1;
-                    else if (bias_ok) begin
+                    if (start_settle) begin
                         state <= SETTLE;
                         count <= '0;
-                    end
+                    end else if (count < COUNT_BITS'(BIAS_CYCLES)) count <= count + 1'b1;
                 end
                 SETTLE: begin
-                    if (!bias_ok) state <= OFF;
+                    if (!bias_ok || !held) state <= OFF;
                     else if (count < COUNT_BITS'(SETTLE_CYCLES)) count <= count + 1'b1;
                     else state <= READY;
                 end
                 READY: begin
-                    if (!bias_ok) state <= OFF;
+                    if (!bias_ok || !held) state <= OFF;
                 end
                 default: state <= OFF;
             endcase
@@ -87,6 +103,6 @@ module seq #(
 
     assign bias_en = state[0] | state[1];
     assign fol_en  = state[1];
-    assign ready   = state[1] & ~state[0];
+    assign ready   = state[1] & ~state[0] & held;
 
 endmodule

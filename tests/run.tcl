@@ -239,67 +239,9 @@ foreach bad {sweep_short sweep_garbled no_such_log} {
 }
 
 # ----------------------------------------------------------------------------
-# sequencer netlist: each asynchronous input reaches one flop only
+# Sequencer: READY with the clock stopped, and the paths of bias_ok_n
 # ----------------------------------------------------------------------------
-# bias_ok_n and the PD release must pass two flops in series before any
-# state or counter logic sees them; the netlist is read from its instances.
-proc netlist_cells {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    regsub -all {\s+} $text { } text
-    set cells {}
-    foreach {all type name body} [regexp -all -inline {(sg13g2_\w+) (\S+) \(([^;]*)\) ?;} $text] {
-        set pins [dict create]
-        foreach {whole pin net} [regexp -all -inline {\.(\w+)\(([^()]*)\)} $body] {
-            dict set pins $pin [string trim $net]
-        }
-        lappend cells [list $type $pins]
-    }
-    return $cells
-}
-
-# the cells that read a net, as {type pin output}
-proc readers {cells net} {
-    set found {}
-    foreach cell $cells {
-        lassign $cell type pins
-        dict for {pin value} $pins {
-            if {$value eq $net && $pin ni {Y X Q L_HI L_LO}} {
-                set output [lindex [dict filter $pins key Y X Q] 1]
-                lappend found [list $type $pin $output]
-            }
-        }
-    }
-    return $found
-}
-
-proc synchronised {cells net} {
-    set first [readers $cells $net]
-    if {[llength $first] != 1} { return "read by [llength $first] cells" }
-    lassign [lindex $first 0] type pin output
-    if {[string match sg13g2_inv* $type]} {
-        set first [readers $cells $output]
-        if {[llength $first] != 1} { return "inverted copy read by [llength $first] cells" }
-        lassign [lindex $first 0] type pin output
-    }
-    if {![string match sg13g2_dfr* $type] || $pin ne "D"} { return "first reader is $type pin $pin" }
-    set second [readers $cells $output]
-    if {[llength $second] != 1} { return "first flop read by [llength $second] cells" }
-    lassign [lindex $second 0] type pin output
-    if {![string match sg13g2_dfr* $type] || $pin ne "D"} { return "second reader is $type pin $pin" }
-    return ""
-}
-
-if {[catch {netlist_cells build/seq/seq.v} cells]} {
-    report "seq netlist read" 0 $cells
-} else {
-    set problem [synchronised $cells bias_ok_n]
-    report "seq bias_ok_n passes two flops" [expr {$problem eq ""}] $problem
-    # a planted netlist in which bias_ok_n also feeds the state logic
-    set planted [concat $cells [list [list sg13g2_nand2_1 [dict create A bias_ok_n B state_0 Y planted]]]]
-    report "seq check finds a direct use of bias_ok_n" [expr {[synchronised $planted bias_ok_n] ne ""}] "not found"
-}
+source tests/seq.tcl
 
 # ----------------------------------------------------------------------------
 # Summary

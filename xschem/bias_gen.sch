@@ -142,24 +142,24 @@ C {lab_pin.sym} 350 730 0 1 {name=l75 lab=VPF}
 C {lab_pin.sym} 350 700 0 1 {name=l76 lab=VDDA}
 T {flat diode} 270 750 0 0 0.2 0.2 {}
 T {Is2 master legs} -100 860 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 960 0 0 {name=MP4 l=4u w=4u ng=1 m=11 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 960 0 0 {name=MP4 l=4u w=4u ng=1 m=22 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=l77 lab=VDDA}
 C {lab_pin.sym} -20 960 0 0 {name=l78 lab=VPF}
 C {lab_pin.sym} 20 990 0 1 {name=l79 lab=VN2}
 C {lab_pin.sym} 20 960 0 1 {name=l80 lab=VDDA}
-T {13.75 uA} -60 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 330 960 0 0 {name=MM1 l=3u w=100u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {27.5 uA, two Is2 units of current} -60 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 330 960 0 0 {name=MM1 l=3u w=200u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 350 930 0 1 {name=l81 lab=VN2}
 C {lab_pin.sym} 310 960 0 0 {name=l82 lab=VN2C}
 C {lab_pin.sym} 350 990 0 1 {name=l83 lab=M2}
 C {lab_pin.sym} 350 960 0 1 {name=l84 lab=VSS}
-T {sink_is2 cascode unit} 270 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 660 960 0 0 {name=MM2 l=10u w=112.5u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {two sink_is2 cascode units} 270 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 960 0 0 {name=MM2 l=19u w=225u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 930 0 1 {name=l85 lab=M2}
 C {lab_pin.sym} 640 960 0 0 {name=l86 lab=VN2}
 C {lab_pin.sym} 680 990 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 680 960 0 1 {name=l88 lab=VSS}
-T {sink_is2 main unit} 600 1010 0 0 0.2 0.2 {}
+T {two sink_is2 main units} 600 1010 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 990 960 0 0 {name=MC3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1010 930 0 1 {name=l89 lab=VN2}
 C {lab_pin.sym} 970 960 0 0 {name=l90 lab=ENB}
@@ -320,14 +320,95 @@ C {lab_pin.sym} 20 2550 0 1 {name=l191 lab=VSS}
 C {lab_pin.sym} 20 2520 0 1 {name=l192 lab=VSS}
 T {output mirror diode} -60 2570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 330 2520 0 0 {name=MK6 l=2u w=2u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 350 2490 0 1 {name=l193 lab=BIAS_OKB}
+C {lab_pin.sym} 350 2490 0 1 {name=l193 lab=PULL_LOW}
 C {lab_pin.sym} 310 2520 0 0 {name=l194 lab=K3}
 C {lab_pin.sym} 350 2550 0 1 {name=l195 lab=VSS}
 C {lab_pin.sym} 350 2520 0 1 {name=l196 lab=VSS}
-T {5 uA open drain} 270 2570 0 0 0.2 0.2 {}
+T {5 uA, foot of the open drain} 270 2570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 660 2520 0 0 {name=MK7 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 2490 0 1 {name=l197 lab=K3}
 C {lab_pin.sym} 640 2520 0 0 {name=l198 lab=ENB}
 C {lab_pin.sym} 680 2550 0 1 {name=l199 lab=VSS}
 C {lab_pin.sym} 680 2520 0 1 {name=l200 lab=VSS}
 T {off clamp} 600 2570 0 0 0.2 0.2 {}
+T {VDDA headroom detect} -100 2680 0 0 0.3 0.3 {}
+T {The sense leg carries (VDDA - Vsg) / 1.56 MOhm and trips where it meets the flat 1.1 uA:
+VDDA of 2.3 to 2.5 V over corners, between the readout's own 2.0 V limit and 3.0 V.} -100 2700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2800 0 0 {name=MH1 l=6u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2770 0 1 {name=l201 lab=VDDA}
+C {lab_pin.sym} -20 2800 0 0 {name=l202 lab=SENSE}
+C {lab_pin.sym} 20 2830 0 1 {name=l203 lab=SENSE}
+C {lab_pin.sym} 20 2800 0 1 {name=l204 lab=VDDA}
+T {sense diode, 6x6 for match} -60 2850 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 330 2800 0 0 {name=RH1 w=0.5e-6 l=500e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 330 2770 0 0 {name=l205 lab=SENSE}
+C {lab_pin.sym} 330 2830 0 0 {name=l206 lab=SENSE1}
+T {260 kOhm, 1 of 6} 270 2850 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 660 2800 0 0 {name=RH2 w=0.5e-6 l=500e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 660 2770 0 0 {name=l207 lab=SENSE1}
+C {lab_pin.sym} 660 2830 0 0 {name=l208 lab=SENSE2}
+T {260 kOhm, 2 of 6} 600 2850 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 990 2800 0 0 {name=RH3 w=0.5e-6 l=500e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 990 2770 0 0 {name=l209 lab=SENSE2}
+C {lab_pin.sym} 990 2830 0 0 {name=l210 lab=SENSE3}
+T {260 kOhm, 3 of 6} 930 2850 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1320 2800 0 0 {name=RH4 w=0.5e-6 l=500e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1320 2770 0 0 {name=l211 lab=SENSE3}
+C {lab_pin.sym} 1320 2830 0 0 {name=l212 lab=SENSE4}
+T {260 kOhm, 4 of 6} 1260 2850 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1650 2800 0 0 {name=RH5 w=0.5e-6 l=500e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1650 2770 0 0 {name=l213 lab=SENSE4}
+C {lab_pin.sym} 1650 2830 0 0 {name=l214 lab=SENSE5}
+T {260 kOhm, 5 of 6} 1590 2850 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 3060 0 0 {name=RH6 w=0.5e-6 l=500e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 3030 0 0 {name=l215 lab=SENSE5}
+C {lab_pin.sym} 0 3090 0 0 {name=l216 lab=SENSE_FOOT}
+T {260 kOhm, 6 of 6} -60 3110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 330 3060 0 0 {name=MH2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 350 3030 0 1 {name=l217 lab=SENSE_FOOT}
+C {lab_pin.sym} 310 3060 0 0 {name=l218 lab=EN}
+C {lab_pin.sym} 350 3090 0 1 {name=l219 lab=VSS}
+C {lab_pin.sym} 350 3060 0 1 {name=l220 lab=VSS}
+T {no sense current when off} 270 3110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 660 3060 0 0 {name=MH3 l=6u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 3030 0 1 {name=l221 lab=VDDA}
+C {lab_pin.sym} 640 3060 0 0 {name=l222 lab=SENSE}
+C {lab_pin.sym} 680 3090 0 1 {name=l223 lab=HEADROOM}
+C {lab_pin.sym} 680 3060 0 1 {name=l224 lab=VDDA}
+T {sense mirror} 600 3110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 990 3060 0 0 {name=MH4 l=10u w=2.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1010 3030 0 1 {name=l225 lab=HEADROOM}
+C {lab_pin.sym} 970 3060 0 0 {name=l226 lab=VNF}
+C {lab_pin.sym} 1010 3090 0 1 {name=l227 lab=VSS}
+C {lab_pin.sym} 1010 3060 0 1 {name=l228 lab=VSS}
+T {1.1 uA flat, sets the trip} 930 3110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 3060 0 0 {name=MH5 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1340 3030 0 1 {name=l229 lab=HEADROOM}
+C {lab_pin.sym} 1300 3060 0 0 {name=l230 lab=ENB}
+C {lab_pin.sym} 1340 3090 0 1 {name=l231 lab=VSS}
+C {lab_pin.sym} 1340 3060 0 1 {name=l232 lab=VSS}
+T {off clamp} 1260 3110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3320 0 0 {name=MH6 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3290 0 1 {name=l233 lab=HEADROOM}
+C {lab_pin.sym} -20 3320 0 0 {name=l234 lab=HEADROOM}
+C {lab_pin.sym} 20 3350 0 1 {name=l235 lab=CLAMP}
+C {lab_pin.sym} 20 3320 0 1 {name=l236 lab=VSS}
+T {gate clamp, about 1.5 V} -60 3370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 330 3320 0 0 {name=MH7 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 350 3290 0 1 {name=l237 lab=CLAMP}
+C {lab_pin.sym} 310 3320 0 0 {name=l238 lab=CLAMP}
+C {lab_pin.sym} 350 3350 0 1 {name=l239 lab=VSS}
+C {lab_pin.sym} 350 3320 0 1 {name=l240 lab=VSS}
+T {gate clamp} 270 3370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 3320 0 0 {name=MH8 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 3290 0 1 {name=l241 lab=BIAS_OKB}
+C {lab_pin.sym} 640 3320 0 0 {name=l242 lab=HEADROOM}
+C {lab_pin.sym} 680 3350 0 1 {name=l243 lab=PULL_MID}
+C {lab_pin.sym} 680 3320 0 1 {name=l244 lab=VSS}
+T {drain on the line, small for speed} 600 3370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 990 3320 0 0 {name=MH9 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1010 3290 0 1 {name=l245 lab=PULL_MID}
+C {lab_pin.sym} 970 3320 0 0 {name=l246 lab=EN}
+C {lab_pin.sym} 1010 3350 0 1 {name=l247 lab=PULL_LOW}
+C {lab_pin.sym} 1010 3320 0 1 {name=l248 lab=VSS}
+T {opens once EN collapses} 930 3370 0 0 0.2 0.2 {}
