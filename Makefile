@@ -79,10 +79,15 @@ sweep: netlists
 # ----------------------------------------------------------------------------
 # Runs outside CI, recorded in doc/
 # ----------------------------------------------------------------------------
-.PHONY: crossings
+.PHONY: crossings order
 crossings: netlists layout
 	@mkdir -p build
 	@set -o pipefail; signoff run runs/crossings.toml | tee build/crossings.txt
+
+# about an hour of ngspice at each of its two corners
+order: netlists layout
+	@mkdir -p build
+	@set -o pipefail; signoff run runs/order.toml | tee build/order.txt
 
 # ----------------------------------------------------------------------------
 # CI
