@@ -20,12 +20,13 @@ per microsecond.
 2 Benches
 =========
 
-The table gives the time of each bench in the ``signoff run
-signoff/amiph.toml`` that ``.ci/run`` made on a clean clone of this
-revision, on an 8-core machine. The report gives no CPU time per run, so each figure is the wall time of its ngspice
-runs from the times of their deck and log files. Every run has one thread
-and at most eight ran at once on eight cores, so these times are close to
-CPU time.
+The table gives the time of each bench in the clean-clone CI run of this
+revision (``.ci/run``, 8 cores), for ``signoff run signoff/amiph.toml``
+and ``signoff run signoff/core.toml``. The report gives no CPU time per
+run, so each figure is the wall time of its ngspice runs, from the times
+of their deck and log files. Every run has one thread, and the two ngspice
+runs of ``runs/order.toml`` shared the machine for the whole of CI, so these
+times are close to CPU time but somewhat longer than on an idle machine.
 
 .. list-table::
    :header-rows: 1
@@ -36,52 +37,62 @@ CPU time.
      - Longest run (s)
    * - offset
      - 100
-     - 2048
-     - 94
+     - 2426
+     - 45
    * - drift
      - 93
-     - 2920
-     - 72
+     - 2158
+     - 31
    * - channel
      - 4
-     - 183
-     - 58
+     - 104
+     - 28
    * - vi
      - 4
-     - 29
-     - 14
+     - 75
+     - 21
    * - follower
      - 4
-     - 32
-     - 11
+     - 98
+     - 27
    * - bias
      - 4
-     - 12
-     - 4
+     - 81
+     - 24
    * - top
      - 4
-     - 1609
-     - 421
+     - 2390
+     - 617
    * - powerdown
      - 1
-     - 23
-     - 23
+     - 31
+     - 31
    * - sweep
      - 1
-     - 754
-     - 754
+     - 1144
+     - 1144
+   * - core_loops (core.toml)
+     - 4
+     - 70
+     - 18
 
-The DC benches spend most of their time in ngspice's transient fallback for
-the operating point, which every run needs. The whole run, about 7600 s of
-bench time, took 1406 s of wall time on eight cores.
+The DC benches (offset, drift, channel, vi, follower) each spend about
+half their time in the 10 us power-up that seeds Newton
+(``benches/equilibrium.ngs``), and none falls back to a transient
+operating point. The whole, about 8600 s of bench time, is held up at its
+end by the typical sweep, which starts with the other benches and runs on
+one thread for 19 minutes.
 
 3 CI
 ====
 
-CI runs ``make`` (netlists, synthesis and the typical sweep, about 15
-minutes because the sweep is one thread) and then ``make test`` (the
-project's own tests in under a minute and ``signoff run`` whole, about 30
-minutes with all four corners of ``top``). On this machine ``.ci/run`` on
-a clean clone took 37 minutes of wall time and 140 minutes of user CPU time.
-On a two-core machine the same work takes about 100 minutes, close to the
-120-minute limit.
+CI runs ``make`` (netlists, synthesis and the drawn core's GDS, a few
+seconds) and then ``make test``: the project's own tests and rule checks
+(under a minute), ``signoff run`` on both configurations, and the sweep
+plot from the sign-off run's log, so the sweep runs once. On this machine
+``.ci/run`` on a clean clone took 1856 s (31 minutes) of wall time, with
+the two runs of ``runs/order.toml`` on two of the eight cores throughout.
+On an idle 8-core machine it should come close to the 30-minute aim, since
+the sweep and the slowest ``top`` run set the end; that was not run. On a
+two-core machine the 8600 s of bench time alone come to about 72 minutes,
+inside the 120-minute limit; that was not run either.

@@ -11,15 +11,21 @@ amiph design review
 
 The plan was reviewed by reading, before any circuit existed, by reviewers
 who worked concrete cases through it. A second review of the plan and the
-specification added the cases marked R2. Each case is listed once with its
-severity, the fix taken and the run that covers it. Results are from the
-schematic unless a row says otherwise, and name the run that gave them.
+specification added the cases marked R2, and a review of the first whole
+circuit, with its netlists read and its benches run again, added the cases
+marked R3. Each case is listed once with its severity, the fix taken and
+the run that covers it.
+
+Unless a row says otherwise, "CI run" means ``signoff run
+signoff/amiph.toml`` in the clean-clone ``.ci/run`` of this revision, in
+which the two channels are the drawn core, extracted, and every other
+block is its schematic.
 
 2 Findings
 ==========
 
-The table below keeps each case with its covering run and the result seen so
-far. A case whose run is not built yet says so.
+The table below keeps each case with its covering run and the result of
+that run. A case whose run is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -36,51 +42,64 @@ far. A case whose run is not built yet says so.
      - breaks a locked row
      - Sequencer on a switched domain VDDS behind an HV PMOS header in
        ``pd_switch``, off while PD is high; READY clamped low; POR_N holds
-       the sequencer cleared until VDDS is up; eleven flops; fill cells only
+       the sequencer cleared until VDDS is up; twelve flops; fill cells only
        once the flow exists.
-     - ``powerdown`` at ff_3v6_m20C, 85 C, each supply printed apart:
-       76.5 nA in all at ff_3v6_m20C, 85 C (VDDA 75.3 nA, VDDD 1.3 nA), schematic, with the transistor netlist of the synthesised sequencer; the routed netlist does not exist yet
+     - ``powerdown`` at ff_3v6_m20C, 85 C, each supply printed apart, CI
+       run: 67.1 nA in all (VDDA 65.8 nA, VDDD 1.3 nA), with the
+       transistor netlist of the synthesised sequencer. The routed netlist
+       does not exist yet.
    * - DR2
      - A hot bias current raises Vds and pushes Is2 into triode at
        ss_3v0_85C and pH 10.01.
      - breaks locked rows
      - Is1 and Is2 from a temperature-flat family referenced to rppd; Is2
        knee at most 0.52 V.
-     - ``channel`` prints the Is2 knee and margin at pH 10.01, reference
-       servoed and held from 27 C: knee 0.19 to 0.23 V, margin 0.39 V or more at pH 10.01 at every corner, servoed and held from 27 C (0.39 V at ss_3v0_85C)
+     - ``channel`` prints the Is2 knee and its margin at pH 10.01, the
+       reference servoed and held from 27 C, CI run: knee 0.22 to 0.26 V,
+       margin 0.33 V or more (ss_3v0_85C).
    * - DR3
      - Uncascoded vi_conv mirrors give 1.8 to 6.9 mV of systematic offset.
      - breaks locked rows
      - Every mirror branch cascoded, diode sides too; a second cascode on
-       the high-voltage branches (see ``doc/notes/vi_conv-cascode-avalanche.md``).
-     - ``vi`` prints IOUT at zero input at VDDA 3.0 and 3.6 V: at most 0.0019 mV input-referred at every corner at VDDA 3.0 and 3.6 V
+       the high-voltage branches (``doc/notes/vi_conv-cascode-avalanche.md``).
+     - ``vi`` prints IOUT at zero input at VDDA 3.0 and 3.6 V, CI run: at
+       most 0.0015 mV input-referred at every corner.
    * - DR4
      - 10 uA tails need a gm/Id the HV PMOS cannot reach.
      - loses margin
      - 20 uA tails at gm/Id of about 16, 33.7 kOhm rppd degeneration, bias
        from the constant-gm family.
-     - ``vi`` gm_us: 45.1 uS at ss_3v0_85C to 57.1 uS at ff_3v6_m20C; top gives 1.126 uA/pH at ss_3v0_85C
+     - ``vi`` gm_us, CI run: 45.1 uS at ss_3v0_85C to 57.0 uS at
+       ff_3v6_m20C; ``top`` gives 1.125 uA/pH at ss_3v0_85C.
    * - DR5
      - Heavy matched gate lines slow the bias start-up past 5 us when slow
        and cold.
      - breaks a locked row
-     - Master legs of the real unit devices, 13.75 uA for the Is2 line;
+     - Master legs of the real unit devices, now 27.5 uA for the Is2 line;
        bias_ok; BIAS count of four cycles.
-     - ``bias`` with both channels' Is1 and Is2 devices on the gate lines:
-       1.63 to 2.04 us at the four corners, 1.95 us at ss_3v0_m20C; top at ss_3v0_m20C wakes in 38.5 us
+     - ``bias`` with the extracted core's gate lines as load, CI run: 2.95
+       to 4.11 us, slowest at ss_3v0_m20C; at the crossings (``make
+       crossings``) at most 4.21 us (ff_3v6_m20C_wcs). The planted fault
+       ``tests/faults/is2_master_leg.patch`` gives 9.6 to 11.9 us and is
+       caught.
    * - DR6
      - Matched devices sized below 0.1 % current error.
      - loses margin
-     - Is2 4500 um2 and Is1 518 um2, each as four units; Rset 4 x 4/76.6 um.
-     - ``offset`` with 100 samples and ``drift`` with 30 samples:
-       offset and drift_mismatch not yet judged: some samples stop in the operating point; see signoff/pending
+     - Is2 8550 um2 and Is1 518 um2, each as four units; Rset 4 x 4/76.6 um;
+       vi_conv mirrors and tails at 200/20 um (``doc/offset_shares.rst``,
+       ``doc/notes/vi_conv-mirror-mismatch.md``).
+     - ``offset`` on 100 samples, CI run: mean 0.17 mV, 3 sigma -2.80 to
+       +3.14 mV against 6 mV. ``drift`` on 30 samples at each of its
+       corners: -0.74 to +0.94 mV against 2 mV.
    * - DR7
      - A2's second pole sits at its GBW with the sensor's 200 pF and 35 uA.
      - breaks a locked row
      - GBW at most 0.3 MHz at ff_3v6_m20C, nulling resistor, 120 uA output
        stage.
-     - ``follower`` with Tian's probe at A2's output in the real channel,
-       one loop at a time: 69.7 degrees at worst (ff_3v6_m20C), A2 loop GBW 254 kHz there
+     - ``follower`` with Tian's probe in each of the four loops of the
+       extracted core, one loop at a time, CI run: 69.1 deg at worst
+       (ff_3v6_m20C), A2 loop GBW 251 kHz there. ``core_loops`` of
+       ``signoff/core.toml`` gives the same 69.1 deg.
    * - DR8
      - VDDD absent, VDDA late or a VDDA dip leave enables undefined or READY
        high without a running analog side.
@@ -88,31 +107,38 @@ far. A case whose run is not built yet says so.
      - Latch-free shifters whose outputs are disabled while their input is
        low or unpowered; bias_ok waited for in BIAS, required for READY, and
        its fall restarts the sequence; IOUT supply-order rule.
-     - ``order`` (project bench, not locked): run at ff_3v6_m20C, 85 C: VDDD absent for 200 us gives 71.6 nA on VDDA with both enables below 1 mV; the run stops at the PD release of the next case, so VDDA-late and the dip are not seen yet (listed in signoff/pending)
+     - ``order`` bench through ``make order`` (outside CI) at ss_3v0_m20C
+       and ff_3v6_m20C at 85 C; results in ``doc/order.rst``.
    * - DR9
      - Shifter, inverter and clamp gates see 3.6 V.
      - reliability
      - VDDA-domain logic on VDDL, one diode below VDDA.
-     - ``top`` and ``powerdown`` print the largest enable-line voltage:
-       2.71 V active at tt_3v3_27C, 3.00 V active at ff_3v6_m20C, 3.05 V in power-down at ff_3v6_m20C, 85 C
+     - ``top`` and ``powerdown`` print the largest enable-line voltage, CI
+       run: 2.99 V active at ff_3v6_m20C, 3.05 V in power-down at
+       ff_3v6_m20C, 85 C.
    * - DR10
      - The CI CPU budget did not close.
      - CI time
      - One whole-circuit bench for wake-up, function and current; the clock
        stops once READY is high.
-     - CPU table in ``doc/cpu_time.rst``: 76.5 nA in all at ff_3v6_m20C, 85 C (VDDA 75.3 nA, VDDD 1.3 nA), schematic, with the transistor netlist of the synthesised sequencer; the routed netlist does not exist yet0
+     - ``doc/cpu_time.rst``: ``top`` takes 2390 s over its four corners,
+       617 s at most for one, and the clean-clone CI took 31 minutes on 8
+       cores.
    * - DR11
      - The sign of the channel gain was undefined.
      - breaks a locked row as worded
      - Gain is -dV(out)/dVt with its sign.
-     - ``channel`` gain; the case ``channel_swapped`` of ``tests/run.tcl``
-       reads -1: 76.5 nA in all at ff_3v6_m20C, 85 C (VDDA 75.3 nA, VDDD 1.3 nA), schematic, with the transistor netlist of the synthesised sequencer; the routed netlist does not exist yet1
+     - ``channel`` gain, CI run: 0.99994 to 0.99995 for both channels at
+       every corner. The case ``channel_swapped`` of ``tests/run.tcl``, a
+       stand-in channel wired the wrong way round, reads -1.
    * - DR12
      - The pH 7 servo has nothing to act on in power-down.
      - bench cannot run
      - Whole-circuit benches take the reference from a replica of the
        sensor model at the run's temperature (``isfet_vref``).
-     - ``top`` prints both sources at pH 7 once READY is high: 76.5 nA in all at ff_3v6_m20C, 85 C (VDDA 75.3 nA, VDDD 1.3 nA), schematic, with the transistor netlist of the synthesised sequencer; the routed netlist does not exist yet2
+     - ``top`` prints both sources at pH 7 once READY is high, CI run:
+       0.779 V (ff_3v6_m20C) to 0.837 V (ss_3v0_85C), the two channels
+       within 0.13 mV of each other.
    * - R2-1
      - bias_ok reached the state and the counter without a synchroniser, so
        BIAS (01) could step to READY (11) under binary coding.
@@ -120,7 +146,76 @@ far. A case whose run is not built yet says so.
      - bias_ok passes its own two-flop synchroniser, cleared with the rest
        of the sequencer; Gray-coded states; two more cycles in the wake-up
        budget.
-     - The case ``seq bias_ok_n passes two flops`` of ``tests/run.tcl``
-       follows bias_ok_n through the synthesised netlist to two flops in
-       series and no other reader (passes), and finds a planted direct use;
-       the ``logic`` bench is not built yet.
+     - The case ``seq bias_ok_n reaches D only through two flops, else
+       resets`` of ``tests/seq.tcl`` follows bias_ok_n through the
+       synthesised netlist (passes), and finds a planted direct use. The
+       locked ``logic`` bench is not built yet.
+   * - R3-1
+     - Nearly every DC operating point was ngspice's transient fallback,
+       a 10 us snapshot; at ss_3v0_m20C it made the channel sweep read
+       21 mV low at pH 4.01.
+     - wrong figures
+     - Transient fallback switched off (``optran``); every DC bench seeds
+       Newton with the node voltages of a 10 us power-up and then solves
+       the operating point by Newton (``benches/equilibrium.ngs``); sweeps
+       continue from that point
+       (``doc/notes/dc-operating-points.md``). The note that blamed Is1
+       headroom was withdrawn.
+     - CI run: no DC bench log holds a transient operating point; gain and
+       linearity met at ss_3v0_m20C (0.99995, 0.0008 mV). The case
+       ``offset_no_equilibrium`` of ``tests/run.tcl``, a stand-in that
+       cannot converge, makes the offset bench print no figure.
+   * - R3-2
+     - With CLK stopped after READY, a VDDA dip to 1.5 V left bias_ok and
+       READY high while IOUT was off by about 85 mV.
+     - wrong output flagged valid
+     - A VDDA headroom comparator in bias_gen pulls bias_ok away below
+       2.33 to 2.50 V (``doc/notes/bias_gen-headroom-detector.md``); a
+       flop in seq, cleared asynchronously by bias_ok's loss, gates READY
+       and sends the sequence back to OFF.
+     - ``order`` bench at ss_3v0_m20C and ff_3v6_m20C at 85 C, outside CI,
+       results in ``doc/order.rst``; ``tests/seq.tcl`` (Icarus, RTL and
+       netlist) drops bias_ok in SETTLE and READY with the clock stopped
+       and passes, and fails on the planted copy without the clear.
+   * - R3-3
+     - The results of DR10 to DR12 repeated DR1's text.
+     - wrong record
+     - Each row gives its own run and result.
+     - This table.
+   * - R3-4
+     - CI ran the typical sweep twice and took 37 minutes.
+     - CI time
+     - One sweep, in the sign-off run, with the plot made from its log;
+       operating points without the transient fallback.
+     - ``doc/cpu_time.rst``: 31 minutes on 8 cores, with two long runs
+       outside CI sharing the machine.
+   * - R3-5
+     - A shorter SETTLE cannot reach the 20 us stretch alone.
+     - stretch row
+     - SETTLE is 26 cycles, 1.5 times the slowest settling
+       (``doc/notes/seq-settle-count.md``).
+     - ``top`` prints settle_us beside wake_us, CI run: settling 10.9 to
+       17.3 us (ss_3v0_85C), wake 34.5 us at every corner. The stretch row
+       is printed as missed.
+   * - R3-6
+     - The drift budget missed the temperature swing of the Vds
+       coefficient.
+     - breaks a locked row
+     - Each block's share measured (``doc/offset_shares.rst``); the
+       largest shares, the vi_conv mirrors and Is2, were enlarged.
+     - ``drift`` on 30 samples at tt_3v3_27C, ss_3v0_85C and ff_3v6_m20C,
+       CI run: -0.74 to +0.94 mV, worst at ff_3v6_m20C.
+   * - R3-7
+     - A fast 3.6 to 3.0 V step inside the range could disturb IOUT while
+       READY is rightly high.
+     - datasheet figure
+     - Treated as supply rejection; READY must stay high.
+     - The step case of the ``order`` bench; results in ``doc/order.rst``.
+   * - R3-8
+     - No bench exercises the asynchronous READY clear.
+     - untested function
+     - Benches that drop bias_ok in SETTLE and READY with CLK stopped.
+     - ``tests/seq.tcl`` in CI, on the RTL and the synthesised netlist
+       (passes, and catches ``tests/faults/seq_no_async_clear.patch``).
+       The locked ``logic`` bench around the model comes with the model
+       and covers it there.

@@ -99,3 +99,13 @@ The vi_conv mirrors and tails were given four times their area at the same
 width over length (``doc/notes/vi_conv-mirror-mismatch.md``), which brings
 the full offset to sigma 1.15 mV at tt_3v3_27C with the core extracted.
 Is2 is then the largest share.
+
+The Is2 main units then went from 112.5/10 to 112.5/19 um, with a master
+leg of twice the current so that the start-up holds. With both changes the
+CI run of this revision (``signoff run signoff/amiph.toml``, core
+extracted) gives sigma 0.99 mV and mean 0.17 mV over 100 samples at
+tt_3v3_27C, 3 sigma -2.80 to +3.14 mV. The shares were not measured again
+after these changes. From the table, the Is2 share should fall to about
+0.62 mV and the vi_conv share to about 0.6 mV, which with the others gives
+about 1.15 mV. The measured 0.99 mV is lower, within what shares taken
+from 30 samples each can resolve (about 13 % on each sigma).

@@ -30,41 +30,64 @@ sequencer on a switched 1.2 V domain brings it out of power-down.
 
 ## 1 Results
 
-The table below gives each row of the specification as the runs of this
-revision left it. Every figure comes from the schematic (transistor-level
-xschem cells with estimated wire loads); nothing is drawn or modelled yet.
-The run is the bench of `signoff/amiph.toml` at the corner given, through
-`signoff run` or `signoff sim`.
+The table below gives each row of the specification as the CI run of this
+revision left it: `signoff run signoff/amiph.toml`, whole, made by
+`.ci/run` on a clean clone, on 8 cores. In that run the two channels are
+the drawn core (`layout/core.tcl`), extracted with its wiring
+capacitance, and every other block is its transistor-level xschem
+schematic; the sequencer is its synthesised sg13g2_stdcell netlist in
+transistors. No figure comes from a model yet.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
-| offset | 3 sigma within 6 mV | 15 of 100 samples stop in the operating point; the other 85 give mean 0.32 mV, sigma 5.3 mV, with one sample at 46.6 mV (84 samples: -0.23 mV, 1.71 mV) | tt_3v3_27C | not judged |
-| drift | within 2 mV | 0.0022 mV at worst | ss_3v0_85C | met |
-| drift_mismatch | within 2 mV, every sample | -4.43 mV at worst, 27 of 30 samples ran | ss_3v0_85C | not met |
-| gain | 0.99 to 1.01 | 0.99993 (tt, ss_3v0_85C, ff); 0.988 | ss_3v0_m20C | not met |
-| linearity | at most 0.5 mV | 0.0012 mV (tt, ff); 15.9 mV | ss_3v0_m20C | not met |
-| gm | 40 to 60 uS | 45.1 to 57.1 uS | all four | met |
-| stability | at least 45 deg | 69.7 deg at worst | ff_3v6_m20C | met |
-| startup | at most 5 us | 2.04 us at worst | ss_3v0_85C | met |
-| wake | at most 50 us | 38.51 us at worst | ss_3v0_m20C | met |
-| wake_settled | within 1 mV | 0.0032 mV at worst | ss_3v0_85C | met |
-| supply_active | at most 0.8 mA | 0.636 mA (VDDA 0.635 mA, VDDD 0.16 uA) | tt_3v3_27C | met |
-| supply_pd | at most 200 nA | 76.5 nA (VDDA 75.3 nA, VDDD 1.3 nA) | ff_3v6_m20C, 85 C | met |
+| offset | 3 sigma within 6 mV | mean 0.17 mV, sigma 0.99 mV, 3 sigma -2.80 to +3.14 mV, 100 samples | tt_3v3_27C | met |
+| offset_stretch | 3 sigma within 3 mV | +3.14 mV | tt_3v3_27C | missed (stretch) |
+| drift | within 2 mV | 0.00035 mV at worst | tt_3v3_27C | met |
+| drift_mismatch | within 2 mV, every sample | -0.74 to +0.94 mV over 30 samples | ff_3v6_m20C | met |
+| gain | 0.99 to 1.01 | 0.99994 to 0.99995 | all four | met |
+| linearity | at most 0.5 mV | 0.0014 mV at worst | ss_3v0_85C | met |
+| gm | 40 to 60 uS | 45.1 to 57.0 uS | ss_3v0_85C, ff_3v6_m20C | met |
+| stability | at least 45 deg | 69.1 deg at worst of four loops | ff_3v6_m20C | met |
+| startup | at most 5 us | 2.95 to 4.11 us | ff_3v6_m20C, ss_3v0_m20C | met |
+| wake | at most 50 us | 34.51 us at every corner | all four | met |
+| wake_settled | within 1 mV | -0.022 mV at worst | ss_3v0_m20C | met |
+| wake_stretch | at most 20 us | 34.51 us | all four | missed (stretch) |
+| supply_active | at most 0.8 mA | 0.652 mA (VDDD 0.16 uA) | tt_3v3_27C | met |
+| supply_pd | at most 200 nA | 67.1 nA (VDDA 65.8 nA, VDDD 1.3 nA) | ff_3v6_m20C, 85 C | met |
 | function_tt | 1.0 to 1.5 uA/pH | 1.260 uA/pH | tt_3v3_27C | met |
-| function | 1.0 to 1.5 uA/pH | 1.126 to 1.424 uA/pH | ss_3v0_85C, ff_3v6_m20C | met |
+| function | 1.0 to 1.5 uA/pH | 1.125 to 1.424 uA/pH | ss_3v0_85C, ff_3v6_m20C | met |
 | model, logic, flow | | not built | | open |
 
-All figures are from the schematic, in the `signoff run signoff/amiph.toml`
-of this revision that `.ci/run` made on a clean clone. Further figures of
-the same run:
-the Is2 knee is 0.19 to 0.23 V with 0.39 V or more of margin at pH 10.01
-(channel bench), IOUT at zero input is at most 0.0019 mV input-referred at
-VDDA 3.0 and 3.6 V (vi bench), both sources sit at 0.804 V at pH 7 with the
-reference from the sensor equation (top bench), and the largest enable-line
-voltage is 2.71 V active at tt_3v3_27C, 3.00 V active at ff_3v6_m20C and
-3.05 V in power-down at
-ff_3v6_m20C, 85 C (top and powerdown benches). The typical sweep of IOUT
-against pH is `doc/sweep.png`, written by `make`.
+No DC bench log of that run holds a transient operating point: every DC
+operating point is found by Newton from a settled power-up
+(`benches/equilibrium.ngs`), and a bench fails when it cannot be.
+
+The drawn core is signed off on its own by `signoff run
+signoff/core.toml` in the same CI run (SIGNOFF PASS). It measures 502.9 x
+696.7 um, is DRC and LVS clean, and its four follower loops, extracted,
+have at least 69.1 deg of phase margin (ff_3v6_m20C). The project's own
+measurement of LU.b and of the wide-line spacings (`scripts/rules.tcl`)
+passes on the same GDS.
+
+Further figures of the CI run:
+
+| Figure | Value | Bench |
+|---|---|---|
+| Is2 1 % knee, pH 10.01 | 0.22 to 0.26 V, margin 0.33 V or more | channel |
+| IOUT at zero input, input-referred | 0.0015 mV at most, VDDA 3.0 and 3.6 V | vi |
+| settling after fol_en, 1 mV band | 10.9 (ff_3v6_m20C) to 17.3 us (ss_3v0_85C) | top |
+| sources at pH 7, reference from the sensor equation | 0.779 to 0.837 V | top |
+| largest enable-line voltage | 2.99 V active (ff_3v6_m20C), 3.05 V in power-down (ff, 85 C) | top, powerdown |
+| bias_gen current | 81 to 103 uA | bias |
+
+The planted circuit fault (`tests/faults/is2_master_leg.patch`) moves the
+start-up to 9.6 to 11.9 us and fails spec:startup, and the planted layout
+fault (`tests/faults/layout_is2_source_open.patch`) fails LVS, both in
+that run. The typical sweep of IOUT against pH is `doc/sweep.png`, made
+from the sign-off run's log. The supply faults (VDDD absent, VDDA absent,
+dips to 2.0 and 1.5 V with the clock stopped, and a 3.6 to 3.0 V step)
+are run outside CI by `make order`, and the crossing corners by `make
+crossings`; their results are in `doc/order.rst` and `doc/crossings.rst`.
 
 Rows not met, and every part of the specification that is not built yet,
 are listed in `signoff/pending`, which CI prints.
@@ -74,11 +97,13 @@ are listed in `signoff/pending`, which CI prints.
 Two commands do all the set-up and work on a fresh machine:
 
 ```
-make        # netlists, sequencer synthesis, typical sweep, doc/sweep.png
-make test   # the whole of CI: own tests, then signoff run, whole
+make        # netlists, sequencer synthesis, the drawn core's GDS
+make test   # the whole of CI: own tests, rule checks, signoff run on both configurations, doc/sweep.png
 ```
 
-`.ci/run` installs what it uses (Debian's gnuplot-nox and tcl) and runs both.
+`.ci/run` installs what it uses (Debian's gnuplot-nox, tcl and patch) and
+runs both. A clean-clone run took 31 minutes on 8 cores
+(`doc/cpu_time.rst`).
 
 ## 3 Tools
 
@@ -87,13 +112,16 @@ make test   # the whole of CI: own tests, then signoff run, whole
 | `signoff` | the project's sign-off command; only its last line SIGNOFF PASS means signed off |
 | ngspice 45 | every bench, with the kit's PSP and r3_cmc OSDI models |
 | xschem | leaf-cell schematics and their netlists |
+| Magic | the drawn core, from `layout/core.tcl` with the kit's device generators |
+| KLayout | the EXTBlock layer over the rppd units, the layout picture, and `scripts/rules.tcl` |
 | Yosys (read_slang) | the sequencer, to sg13g2_stdcell |
+| Icarus Verilog | the sequencer's READY-clear bench (`tests/seq.tcl`) |
 | tclsh | scripts and the project's own tests |
 | gnuplot | the sweep plot |
 
 The kit is IHP SG13G2 in `$PDK_ROOT/ihp-sg13g2`. Only a run of
-`signoff run signoff/amiph.toml` that ends in SIGNOFF PASS is signed off;
-SIGNOFF OPEN means every failure is on the pending list.
+`signoff run` that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means
+every failure is on the pending list.
 
 ## 4 Cells and ports
 
@@ -128,24 +156,36 @@ The leaf cells have the following ports. Enables come in pairs (EN, ENB) from
 | vi_conv | VDDA VSS EN ENB IB INP INN IOUT | degenerated PMOS pair, IOUT = Gm (INP - INN), Gm 50 uS |
 | level_shift | VDDA VDDS VSS IN EN ENB | latch-free VDDS to VDDA shifter, disabled while IN is low or VDDS absent |
 | pd_switch | VDDD VDDS VSS PD READY POR_N BIAS_OKB | VDDS header, READY clamp, power-on clear, bias_ok pull-up |
+| core | VDDA VSS EN ENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4 NIT_D NIT_FB NIT_S OXI_D OXI_FB OXI_S VN VN_FB VO VO_FB | both channels, drawn as one common-centroid cell; the FB ports are the followers' inverting inputs, which the level above ties to the pin that each loop must hold |
 | seq | clk rst_n pd por_n bias_ok_n bias_en fol_en ready VDD VSS | wake-up sequencer, sg13g2_stdcell netlist generated by `scripts/synth_seq.tcl` |
 
 The sequencer moves through OFF, BIAS (bias_en), SETTLE (fol_en) and READY.
 PD high, RST_N low or POR_N low clears it. The PD release and bias_ok each
 pass a two-flop synchroniser. BIAS lasts at least four cycles and ends once
-bias_ok is high, SETTLE lasts thirty cycles, and a fall of bias_ok in SETTLE
-or READY restarts the sequence from OFF. With the 1 MHz clock READY follows
-the PD release by about 39 us.
+bias_ok is high, and SETTLE lasts 26 cycles, 1.5 times the slowest settling
+(17.3 us at ss_3v0_85C). A fall of bias_ok in SETTLE or READY clears READY
+at once, without a clock edge, and sends the sequence back to OFF, so the
+clock may stop once READY is high. With the 1 MHz clock READY follows the
+PD release by 34.5 us.
+
+bias_ok falls whenever VDDA is too low for the channels to hold IOUT
+within 1 mV. A comparator in bias_gen sets (VDDA - Vsg) across 1.56 MOhm of
+rppd against a 1.1 uA current of the flat family and trips at 2.33 to
+2.50 V over the corners, between the readout's own limit near 2.0 V and
+the 3.0 V bottom of the range (`doc/notes/bias_gen-headroom-detector.md`).
+The line is active low, so an absent VDDA reads as not ready.
 
 ## 5 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: bias_gen, vds_source, sink_is2, follower_amp (A2), follower_buf (A1), vi_conv, level_shift, pd_switch |
-| `spice/` | channel, core (two channels, the future drawn cell), amiph |
+| `spice/` | channel, core (two channels, the drawn cell's schematic), amiph |
+| `layout/` | `core.tcl`, the Magic script of the common-centroid core, and its KLayout helpers |
 | `rtl/` | the wake-up sequencer `seq` |
 | `benches/` | one ngspice deck per bench, the sensor fixture `isfet.sp` and the DC fixture `readout.sp` |
-| `scripts/` | sequencer synthesis and the sweep plot |
-| `signoff/` | configuration, the locked limits and the pending list |
-| `tests/` | tests of the benches' own measurements, with stand-in circuits in `tests/cases/` |
-| `doc/` | design review, CPU time, design notes, plots |
+| `scripts/` | sequencer synthesis, the sweep plot, and the project's measurement of LU.b and the wide-line spacings |
+| `signoff/` | configurations of the macro and of the drawn core, the locked limits and the pending list |
+| `runs/` | configurations run once outside CI: the crossing corners and the supply faults |
+| `tests/` | tests of the benches' own measurements, with stand-in circuits in `tests/cases/`, the sequencer bench, the rule tests and the planted faults in `tests/faults/` |
+| `doc/` | design review, CPU time, offset shares, crossings, supply faults, design notes, plots |
