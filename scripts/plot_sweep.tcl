@@ -23,7 +23,7 @@ set xlabel 'pH'
 set ylabel 'IOUT (uA)'
 set grid
 set key off
-set title 'amiph IOUT against pH, schematic, tt_3v3_27C (sweep bench)' noenhanced
+set title 'amiph IOUT against pH, extracted core, tt_3v3_27C (sweep bench)' noenhanced
 plot 'build/sweep.dat' using 1:2 with linespoints pt 7 lw 2"
 close $plot
 exec gnuplot build/sweep.gp
