@@ -226,6 +226,42 @@ expect sweep_line $text {
 }
 
 # ----------------------------------------------------------------------------
+# order bench: supply faults, READY during dips, excursion while READY is high
+# ----------------------------------------------------------------------------
+# The two stand-ins differ only in the order of the spikes within each dip.
+foreach case {a b} {
+    set text [run_bench order_$case benches/order.sp tests/cases/amiph_order_$case.sp]
+    expect order_$case $text {
+        sens_us               50.040   1e-3
+        vddd_absent_idda_na   50       1e-3
+        vddd_absent_ben_v     0.02     1e-6
+        vddd_absent_fen_v     0.03     1e-6
+        vdda_absent_ready_v   0.05     1e-6
+        vdda_return_wake_us   35.005   1e-3
+        vdda_return_error_mv  0.19984  1e-4
+        dip_2v0_ready_v       0.03     1e-6
+        dip_2v0_ready_low_us  0.305    1e-3
+        dip_2v0_excursion_mv  0.79936  1e-4
+        dip_2v0_rewake_us     27.505   1e-3
+        dip_2v0_error_mv     -0.19984  1e-4
+        dip_1v5_ready_v       0.04     1e-6
+        dip_1v5_ready_low_us  0.205    1e-3
+        dip_1v5_excursion_mv  0.59952  1e-4
+        dip_1v5_rewake_us     29.505   1e-3
+        dip_1v5_error_mv      0.49960  1e-4
+        step_ready_min_v      1.1      1e-6
+        step_excursion_mv     0.89928  1e-4
+    }
+}
+set text [run_bench order_never benches/order.sp tests/cases/amiph_order_never.sp]
+expect order_never $text {
+    vdda_return_wake_us   missing  0
+    dip_2v0_ready_low_us  missing  0
+    dip_2v0_rewake_us     missing  0
+    dip_1v5_rewake_us     missing  0
+}
+
+# ----------------------------------------------------------------------------
 # sweep table reader
 # ----------------------------------------------------------------------------
 set points [sweep_table::read tests/cases/sweep_good.log]

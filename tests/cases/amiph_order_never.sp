@@ -1,0 +1,19 @@
+* ============================================================================
+* amiph_order_never.sp    amiph stand-in whose READY never rises
+* ============================================================================
+* No wake-up, dip or re-wake can be timed, so none of those figures may be
+* printed.
+.subckt amiph VDDA VDDD VSS NIT_D NIT_S OXI_D OXI_S IOUT CLK RST_N PD READY
+Ia      VDDA  VSS 50n
+Vns     NIT_S VSS 0.79
+Vos     OXI_S VSS 0.81
+Rnd     NIT_D VSS 1meg
+Rod     OXI_D VSS 1meg
+Rclk    CLK   VSS 1meg
+Rrst    RST_N VSS 1meg
+Rpd     PD    VSS 1meg
+Vben    ben   VSS 0
+Vfen    fen   VSS 0
+Vready  READY VSS 0
+Iout    VSS   IOUT PWL(0 0 633u -3.75u 634u 3.75u)
+.ends amiph
