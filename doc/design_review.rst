@@ -108,7 +108,10 @@ that run. A case whose run is not built yet says so.
        low or unpowered; bias_ok waited for in BIAS, required for READY, and
        its fall restarts the sequence; IOUT supply-order rule.
      - ``order`` bench through ``make order`` (outside CI) at ss_3v0_m20C
-       and ff_3v6_m20C at 85 C; results in ``doc/order.rst``.
+       and ff_3v6_m20C at 85 C (``doc/order.rst``): with VDDD absent VDDA
+       draws 0.30 and 44.8 nA and both enables stay under 0.04 mV; READY
+       stays under 0.6 mV with VDDA absent and wakes 30.5 to 31.5 us after
+       VDDA returns, within 0.02 mV of final.
    * - DR9
      - Shifter, inverter and clamp gates see 3.6 V.
      - reliability
@@ -173,10 +176,17 @@ that run. A case whose run is not built yet says so.
        2.33 to 2.50 V (``doc/notes/bias_gen-headroom-detector.md``); a
        flop in seq, cleared asynchronously by bias_ok's loss, gates READY
        and sends the sequence back to OFF.
-     - ``order`` bench at ss_3v0_m20C and ff_3v6_m20C at 85 C, outside CI,
-       results in ``doc/order.rst``; ``tests/seq.tcl`` (Icarus, RTL and
-       netlist) drops bias_ok in SETTLE and READY with the clock stopped
-       and passes, and fails on the planted copy without the clear.
+     - ``order`` bench at ss_3v0_m20C and ff_3v6_m20C at 85 C, outside CI
+       (``doc/order.rst``): in both dips READY falls 0.34 to 0.45 us into
+       the 0.5 us edge without a clock, stays under 0.6 mV through the dip,
+       and returns only after a whole sequence, 30.0 us after VDDA, within
+       0.02 mV of final. IOUT moves by 8.0 to 80.7 mV before READY falls,
+       which misses the project's 1 mV excursion row; the edge alone
+       couples 1.6 mV with VDDA still in range, so it is listed in
+       ``signoff/pending`` with the slew limit of 0.1 V/us. ``tests/seq.tcl``
+       (Icarus, RTL and netlist) drops bias_ok in SETTLE and READY with the
+       clock stopped and passes, and fails on the planted copy without the
+       clear.
    * - R3-3
      - The results of DR10 to DR12 repeated DR1's text.
      - wrong record
@@ -210,7 +220,11 @@ that run. A case whose run is not built yet says so.
        READY is rightly high.
      - datasheet figure
      - Treated as supply rejection; READY must stay high.
-     - The step case of the ``order`` bench; results in ``doc/order.rst``.
+     - The step case of the ``order`` bench (``doc/order.rst``): READY
+       stays high (1.08 V at least at ss_3v0_m20C), and IOUT moves by 3.2
+       mV (ss_3v0_m20C) and 2.9 mV (ff, 85 C) at 1.2 V/us. Scratch falls
+       at ss_3v0_m20C hold 1 mV at 0.1 V/us, the slew that the datasheet
+       will state.
    * - R3-8
      - No bench exercises the asynchronous READY clear.
      - untested function

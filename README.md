@@ -88,6 +88,12 @@ from the sign-off run's log. The supply faults (VDDD absent, VDDA absent,
 dips to 2.0 and 1.5 V with the clock stopped, and a 3.6 to 3.0 V step)
 are run outside CI by `make order`, and the crossing corners by `make
 crossings`; their results are in `doc/order.rst` and `doc/crossings.rst`.
+With the clock stopped in READY, a dip to 2.0 or 1.5 V clears READY 0.34
+to 0.45 us into its 0.5 us edge and READY returns only after a whole new
+sequence. IOUT holds 1 mV while READY is high only for VDDA falls of at
+most 0.1 V/us (ss_3v0_m20C, scratch decks of the order bench); faster
+edges move it by up to 80.7 mV before READY falls, which
+`signoff/pending` lists. Every crossing passes.
 
 Rows not met, and every part of the specification that is not built yet,
 are listed in `signoff/pending`, which CI prints.
