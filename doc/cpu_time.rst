@@ -20,13 +20,12 @@ per microsecond.
 2 Benches
 =========
 
-The table gives the time of each bench in the clean-clone CI run of this
-revision (``.ci/run``, 8 cores), for ``signoff run signoff/amiph.toml``
-and ``signoff run signoff/core.toml``. The report gives no CPU time per
-run, so each figure is the wall time of its ngspice runs, from the times
-of their deck and log files. Every run has one thread, and the two ngspice
-runs of ``runs/order.toml`` shared the machine for the whole of CI, so these
-times are close to CPU time but somewhat longer than on an idle machine.
+The table gives the time of each bench in the last clean-clone CI run of
+this revision (``.ci/run``, 8 cores, nothing else running), for ``signoff
+run signoff/amiph.toml`` and ``signoff run signoff/core.toml``. The report
+gives no CPU time per run, so each figure is the wall time of its ngspice
+runs, from the times of their deck and log files. Every run has one
+thread, so these times are close to CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -37,49 +36,49 @@ times are close to CPU time but somewhat longer than on an idle machine.
      - Longest run (s)
    * - offset
      - 100
-     - 2426
-     - 45
+     - 1435
+     - 23
    * - drift
      - 93
-     - 2158
-     - 31
+     - 1785
+     - 25
    * - channel
      - 4
-     - 104
-     - 28
+     - 75
+     - 20
    * - vi
      - 4
-     - 75
-     - 21
+     - 58
+     - 16
    * - follower
      - 4
-     - 98
-     - 27
+     - 84
+     - 24
    * - bias
      - 4
-     - 81
-     - 24
+     - 76
+     - 23
    * - top
      - 4
-     - 2390
-     - 617
+     - 2272
+     - 596
    * - powerdown
      - 1
      - 31
      - 31
    * - sweep
      - 1
-     - 1144
-     - 1144
+     - 1115
+     - 1115
    * - core_loops (core.toml)
      - 4
-     - 70
-     - 18
+     - 87
+     - 23
 
 The DC benches (offset, drift, channel, vi, follower) each spend about
 half their time in the 10 us power-up that seeds Newton
 (``benches/equilibrium.ngs``), and none falls back to a transient
-operating point. The whole, about 8600 s of bench time, is held up at its
+operating point. The whole, about 7000 s of bench time, is held up at its
 end by the typical sweep, which starts with the other benches and runs on
 one thread for 19 minutes.
 
@@ -90,9 +89,8 @@ CI runs ``make`` (netlists, synthesis and the drawn core's GDS, a few
 seconds) and then ``make test``: the project's own tests and rule checks
 (under a minute), ``signoff run`` on both configurations, and the sweep
 plot from the sign-off run's log, so the sweep runs once. On this machine
-``.ci/run`` on a clean clone took 1856 s (31 minutes) of wall time, with
-the two runs of ``runs/order.toml`` on two of the eight cores throughout.
-On an idle 8-core machine it should come close to the 30-minute aim, since
-the sweep and the slowest ``top`` run set the end; that was not run. On a
-two-core machine the 8600 s of bench time alone come to about 72 minutes,
-inside the 120-minute limit; that was not run either.
+``.ci/run`` on a clean clone took 1660 s (28 minutes) of wall time with
+nothing else running, and 1856 s (31 minutes) in an earlier run of the
+same circuits while the two runs of ``runs/order.toml`` held two of the
+eight cores. On a two-core machine the 7000 s of bench time alone come to
+about an hour, inside the 120-minute limit; that was not run.

@@ -124,8 +124,8 @@ that run. A case whose run is not built yet says so.
      - CI time
      - One whole-circuit bench for wake-up, function and current; the clock
        stops once READY is high.
-     - ``doc/cpu_time.rst``: ``top`` takes 2390 s over its four corners,
-       617 s at most for one, and the clean-clone CI took 31 minutes on 8
+     - ``doc/cpu_time.rst``: ``top`` takes 2272 s over its four corners,
+       596 s at most for one, and the clean-clone CI took 28 minutes on 8
        cores.
    * - DR11
      - The sign of the channel gain was undefined.
@@ -197,8 +197,8 @@ that run. A case whose run is not built yet says so.
      - CI time
      - One sweep, in the sign-off run, with the plot made from its log;
        operating points without the transient fallback.
-     - ``doc/cpu_time.rst``: 31 minutes on 8 cores, with two long runs
-       outside CI sharing the machine.
+     - ``doc/cpu_time.rst``: 28 minutes on 8 cores (31 minutes with two
+       long runs outside CI sharing the machine).
    * - R3-5
      - A shorter SETTLE cannot reach the 20 us stretch alone.
      - stretch row

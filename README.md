@@ -108,7 +108,7 @@ make test   # the whole of CI: own tests, rule checks, signoff run on both confi
 ```
 
 `.ci/run` installs what it uses (Debian's gnuplot-nox, tcl and patch) and
-runs both. A clean-clone run took 31 minutes on 8 cores
+runs both. A clean-clone run took 28 minutes on 8 cores
 (`doc/cpu_time.rst`).
 
 ## 3 Tools
