@@ -14,25 +14,11 @@ if {[auto_execok ngspice] eq ""} {
 set root   [pwd]
 set folder [file join $root build tests]
 file mkdir $folder
-set passed 0
-set failed 0
-set misses {}
+source [file join [file dirname [info script]] report.tcl]
 
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
-proc report {name ok detail} {
-    global passed failed misses
-    if {$ok} {
-        incr passed
-        puts "PASS $name"
-    } else {
-        incr failed
-        lappend misses $name
-        puts "FAIL $name: $detail"
-    }
-}
-
 # The bench deck with its first include replaced by a stand-in (or, for a
 # deck that takes its cells from signoff, with stand-in cells added), under
 # the corner header that signoff would give it. Each case runs in a folder
@@ -282,8 +268,4 @@ source tests/seq.tcl
 # ----------------------------------------------------------------------------
 # Summary
 # ----------------------------------------------------------------------------
-# A case that fails stays in and is listed as a miss; it does not stop CI.
-if {[llength $misses]} {
-    puts "listed misses: [join $misses {, }]"
-}
-puts "$passed passed, $failed failed"
+report_summary

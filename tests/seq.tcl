@@ -8,6 +8,7 @@
 # counters it then shares.
 set seq_root   [pwd]
 set seq_folder [file join $seq_root build tests seq]
+set seq_netlist [file join $seq_root build seq seq.v]
 set seq_models [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
 file mkdir $seq_folder
 
@@ -24,24 +25,9 @@ foreach seq_parameter {BIAS_CYCLES SETTLE_CYCLES} {
     incr seq_whole $seq_value
 }
 
-if {[info commands report] eq ""} {
-    set passed 0
-    set failed 0
-    set misses {}
-    proc report {name ok detail} {
-        global passed failed misses
-        if {$ok} {
-            incr passed
-            puts "PASS $name"
-        } else {
-            incr failed
-            lappend misses $name
-            puts "FAIL $name: $detail"
-        }
-    }
-    set seq_alone 1
-} else {
-    set seq_alone 0
+set seq_alone [expr {[info commands report] eq ""}]
+if {$seq_alone} {
+    source [file join $seq_root tests report.tcl]
 }
 set seq_passed_before $passed
 set seq_failed_before $failed
@@ -213,7 +199,6 @@ proc seq_expect_pass {name results} {
 if {[auto_execok iverilog] eq "" || [auto_execok vvp] eq ""} {
     report "seq icarus found" 0 "iverilog or vvp not found: the sequencer checks cannot run"
 } else {
-    set seq_netlist [file join $seq_root build seq seq.v]
     if {![file exists $seq_netlist]} {
         report "seq netlist" 0 "$seq_netlist missing; run make seq"
     } else {
@@ -327,7 +312,6 @@ proc seq_paths {cells net} {
     return ""
 }
 
-set seq_netlist [file join $seq_root build seq seq.v]
 if {[catch {seq_cells_of $seq_netlist} seq_cells]} {
     report "seq netlist read" 0 $seq_cells
 } else {
@@ -342,8 +326,5 @@ if {[catch {seq_cells_of $seq_netlist} seq_cells]} {
 # ----------------------------------------------------------------------------
 puts "seq: [expr {$passed - $seq_passed_before}] passed, [expr {$failed - $seq_failed_before}] failed"
 if {$seq_alone} {
-    if {[llength $misses]} {
-        puts "listed misses: [join $misses {, }]"
-    }
-    puts "$passed passed, $failed failed"
+    report_summary
 }
