@@ -29,8 +29,20 @@ build/xschem/%.spice: xschem/%.sch
 netlists: build/seq/seq.spice
 seq: build/seq/seq.spice
 
-build/seq/seq.spice: rtl/seq.sv scripts/synth_seq.tcl
+build/seq/seq.spice: rtl/seq.sv scripts/synth_seq.tcl scripts/spice_netlist.tcl
 	TMPDIR=/tmp yosys -q -c scripts/synth_seq.tcl
+	@test -s $@
+
+# ----------------------------------------------------------------------------
+# Sequencer through ORFS, routed netlist with extracted wire loads
+# ----------------------------------------------------------------------------
+.PHONY: flow
+netlists: build/flow/seq.spice
+flow: build/flow/seq.spice
+
+build/flow/seq.spice: rtl/seq.sv $(wildcard flow/*) scripts/routed_seq.tcl scripts/spice_netlist.tcl
+	TMPDIR=/tmp tclsh flow/run.tcl build/flow
+	tclsh scripts/routed_seq.tcl build/flow
 	@test -s $@
 
 # ----------------------------------------------------------------------------

@@ -90,5 +90,33 @@ foreach line ben benb fen fenb
   end
 end
 echo "hv_gate_max_v = $&vgmax"
+
+* wake-up trace for the datasheet, every 0.2 us from the PD release
+linearize i(viout) v(ready) v(xdut.ben) v(xdut.fen)
+set wake_plot = $curplot
+let points = 226
+let wake_t_us = vector(points) * 0.2
+let wake_iout_ua = wake_t_us * 0
+let wake_ready_v = wake_t_us * 0
+let wake_bias_en_v = wake_t_us * 0
+let wake_fol_en_v = wake_t_us * 0
+let k = 0
+while k < points
+  let row = 250 + 10 * k
+  let wake_iout_ua[k] = i(viout)[row] * 1e6
+  let wake_ready_v[k] = v(ready)[row]
+  let wake_bias_en_v[k] = v(xdut.ben)[row]
+  let wake_fol_en_v[k] = v(xdut.fen)[row]
+  let k = k + 1
+end
+setplot new
+let wake_t_us = {$wake_plot}.wake_t_us
+let wake_iout_ua = {$wake_plot}.wake_iout_ua
+let wake_ready_v = {$wake_plot}.wake_ready_v
+let wake_bias_en_v = {$wake_plot}.wake_bias_en_v
+let wake_fol_en_v = {$wake_plot}.wake_fol_en_v
+set nobreak
+set width=200
+print wake_t_us wake_iout_ua wake_ready_v wake_bias_en_v wake_fol_en_v
 .endc
 .end

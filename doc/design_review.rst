@@ -230,6 +230,10 @@ that run. A case whose run is not built yet says so.
      - untested function
      - Benches that drop bias_ok in SETTLE and READY with CLK stopped.
      - ``tests/seq.tcl`` in CI, on the RTL and the synthesised netlist
-       (passes, and catches ``tests/faults/seq_no_async_clear.patch``).
-       The locked ``logic`` bench around the model comes with the model
-       and covers it there.
+       (passes, and catches ``tests/faults/seq_no_async_clear.patch``),
+       and the ``logic`` bench of the CI run around the model
+       (``benches/logic_tb.sv``): bias_ok lost in SETTLE and in READY with
+       CLK stopped clears READY at once, and READY returns only after the
+       whole sequence, with no failure. The same bench fails 13 of its
+       checks with ``seq_no_async_clear.patch`` applied, and the planted
+       fault ``seq_ready_wrong_bit.patch`` fails it in CI.
