@@ -79,7 +79,7 @@ doc/layout.png: build/layout/core.gds layout/picture.py
 # Typical sweep, plotted from the sign-off run's log
 # ----------------------------------------------------------------------------
 SWEEP_LOG := build/signoff/amiph/spec/sweep/tt_3v3_27C/run.log
-.PHONY: plots sweep
+.PHONY: plots sweep datasheet
 plots:
 	tclsh scripts/plot_sweep.tcl $(SWEEP_LOG) doc/sweep.png
 
@@ -87,6 +87,15 @@ plots:
 sweep: netlists
 	signoff sim signoff/amiph.toml sweep --corner tt_3v3_27C | tee build/sweep.txt
 	tclsh scripts/plot_sweep.tcl build/signoff/amiph.sim.sweep/spec/sweep/tt_3v3_27C/run.log doc/sweep.png
+
+# ----------------------------------------------------------------------------
+# Datasheet, its tables and plots from the sign-off runs
+# ----------------------------------------------------------------------------
+RUNS := amiph=build/signoff/amiph core=build/signoff/core
+
+datasheet:
+	tclsh scripts/plot_datasheet.tcl build/signoff/amiph doc
+	tclsh scripts/datasheet.tcl doc/datasheet.rst.in doc/datasheet.rst $(RUNS)
 
 # ----------------------------------------------------------------------------
 # Runs outside CI, recorded in doc/
@@ -105,7 +114,7 @@ order: netlists layout
 # CI
 # ----------------------------------------------------------------------------
 .PHONY: test check rules signoff
-test: netlists layout check rules signoff plots
+test: netlists layout check rules signoff plots datasheet
 
 check: netlists
 	tclsh tests/run.tcl

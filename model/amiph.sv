@@ -63,6 +63,11 @@ module amiph #(
     localparam real TAU_NS       = 1000.0 * (SETTLE1_US - SETTLE10_US) / $ln(10.0);
     localparam real START_ERR_V  = 1.0e-3 * $exp(1000.0 * SETTLE1_US / TAU_NS);
 
+    initial begin
+        if (!(SETTLE10_US > 0.0 && SETTLE1_US > SETTLE10_US))
+            $fatal(1, "amiph: SETTLE1_US must exceed SETTLE10_US, both positive");
+    end
+
     // ------------------------------------------------------------------------
     // Switched logic supply and sequencer
     // ------------------------------------------------------------------------

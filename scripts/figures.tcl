@@ -31,13 +31,13 @@ proc figures::read {path} {
 # ----------------------------------------------------------------------------
 # Runs of one bench
 # ----------------------------------------------------------------------------
-# A sign-off folder holds spec/BENCH/WHERE/run.log, where WHERE is a corner,
-# a corner with a condition (ff_3v6_m20C_temp_85) or a mismatch sample
-# (tt_3v3_27C_sample_7). The selector picks corners (no sample), samples,
-# or a glob of WHERE.
+# A sign-off folder holds spec/BENCH/WHERE/run.log (command.log for a
+# command bench), where WHERE is a corner, a corner with a condition
+# (ff_3v6_m20C_temp_85) or a mismatch sample (tt_3v3_27C_sample_7). The
+# selector picks corners (no sample), samples, or a glob of WHERE.
 proc figures::values {root bench figure {select corners}} {
     set values {}
-    set logs [lsort [glob -nocomplain -directory [file join $root spec $bench] */run.log]]
+    set logs [lsort [glob -nocomplain -directory [file join $root spec $bench] */run.log */command.log]]
     foreach log $logs {
         set where [file tail [file dirname $log]]
         set sample [string match *_sample_* $where]

@@ -39,6 +39,8 @@ set corners [figures::values $sheet_runs gain gain]
 set samples [figures::values $sheet_runs gain gain samples]
 report "figures corners without samples" [expr {[lsort -real $corners] eq {0.5 1.5 2.0}}] $corners
 report "figures samples alone" [expr {[lsort -real $samples] eq {1.0 3.0}}] $samples
+set command [figures::values $sheet_runs command agreement_pct]
+report "figures of a command bench" [expr {$command eq {-0.25}}] $command
 report "figures missing figure fails" [sheet_fails { figures::values $sheet_runs gain offset_mv }] "no error"
 report "figures missing bench fails"  [sheet_fails { figures::values $sheet_runs top gain }] "no error"
 

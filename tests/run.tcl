@@ -264,6 +264,7 @@ foreach bad {sweep_short sweep_garbled no_such_log} {
 # Sequencer: READY with the clock stopped, and the paths of bias_ok_n
 # ----------------------------------------------------------------------------
 source tests/seq.tcl
+source tests/model.tcl
 source [file join [file dirname [info script]] flow.tcl]
 source tests/logic.tcl
 
