@@ -22,6 +22,12 @@ ss_3v0_m20C and at ff process, VDDA 3.6 V and 85 C (ff_3v6_85C). Each
 corner took about 57 minutes of one core. The run ended in SIGNOFF FAIL
 on the two excursion rows, which are listed in ``signoff/pending``.
 
+That run predates the current-budget changes of bias_gen
+(``doc/notes/bias_gen-current-budget.md``) and the level shifter's rail
+device (``doc/notes/level_shift-vddl-low.md``), and was not repeated
+after them, so its figures are those of the earlier bias generator and
+level shifters.
+
 2 Results
 =========
 

@@ -69,13 +69,13 @@ C {lab_pin.sym} 350 -50 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} 350 -80 0 1 {name=l30 lab=VSS}
 T {off clamp} 270 -30 0 0 0.2 0.2 {}
 T {start-up} -100 80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 180 0 0 {name=MS1 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 180 0 0 {name=MS1 l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 150 0 1 {name=l31 lab=SU}
 C {lab_pin.sym} -20 180 0 0 {name=l32 lab=EN}
 C {lab_pin.sym} 20 210 0 1 {name=l33 lab=VDDA}
 C {lab_pin.sym} 20 180 0 1 {name=l34 lab=VSS}
 T {weak pull-up, EN gated} -60 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 330 180 0 0 {name=MS5 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 330 180 0 0 {name=MS5 l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 350 150 0 1 {name=l35 lab=SD}
 C {lab_pin.sym} 310 180 0 0 {name=l36 lab=EN}
 C {lab_pin.sym} 350 210 0 1 {name=l37 lab=SU}
@@ -118,7 +118,7 @@ C {lab_pin.sym} 640 440 0 0 {name=l60 lab=Y}
 C {lab_pin.sym} 680 470 0 1 {name=l61 lab=X}
 C {lab_pin.sym} 680 440 0 1 {name=l62 lab=VSS}
 T {follower into R2} 600 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 990 440 0 0 {name=R2 w=1e-6 l=384e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 990 440 0 0 {name=R2 w=1e-6 l=768e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 990 410 0 0 {name=l63 lab=X}
 C {lab_pin.sym} 990 470 0 0 {name=l64 lab=VSS}
 T {Vgs to current} 930 490 0 0 0.2 0.2 {}
@@ -129,37 +129,37 @@ C {lab_pin.sym} 1340 470 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 1340 440 0 1 {name=l68 lab=VSS}
 T {off clamp} 1260 490 0 0 0.2 0.2 {}
 T {flat sum, PTAT plus CTAT} -100 600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 700 0 0 {name=MN3 l=4u w=6.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 700 0 0 {name=MN3 l=4u w=3.35u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 1 {name=l69 lab=VPF}
 C {lab_pin.sym} -20 700 0 0 {name=l70 lab=VNB}
 C {lab_pin.sym} 20 730 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 20 700 0 1 {name=l72 lab=VSS}
 T {PTAT share} -60 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 330 700 0 0 {name=MPF l=4u w=4u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 330 700 0 0 {name=MPF l=4u w=4u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 350 670 0 1 {name=l73 lab=VDDA}
 C {lab_pin.sym} 310 700 0 0 {name=l74 lab=VPF}
 C {lab_pin.sym} 350 730 0 1 {name=l75 lab=VPF}
 C {lab_pin.sym} 350 700 0 1 {name=l76 lab=VDDA}
 T {flat diode} 270 750 0 0 0.2 0.2 {}
 T {Is2 master legs} -100 860 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 960 0 0 {name=MP4 l=4u w=4u ng=1 m=22 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 960 0 0 {name=MP4 l=4u w=4u ng=1 m=11 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=l77 lab=VDDA}
 C {lab_pin.sym} -20 960 0 0 {name=l78 lab=VPF}
 C {lab_pin.sym} 20 990 0 1 {name=l79 lab=VN2}
 C {lab_pin.sym} 20 960 0 1 {name=l80 lab=VDDA}
-T {27.5 uA, two Is2 units of current} -60 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 330 960 0 0 {name=MM1 l=3u w=200u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {13.75 uA, one Is2 unit of current} -60 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 330 960 0 0 {name=MM1 l=3u w=100u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 350 930 0 1 {name=l81 lab=VN2}
 C {lab_pin.sym} 310 960 0 0 {name=l82 lab=VN2C}
 C {lab_pin.sym} 350 990 0 1 {name=l83 lab=M2}
 C {lab_pin.sym} 350 960 0 1 {name=l84 lab=VSS}
-T {two sink_is2 cascode units} 270 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 660 960 0 0 {name=MM2 l=19u w=225u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {one sink_is2 cascode unit} 270 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 960 0 0 {name=MM2 l=19u w=112.5u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 930 0 1 {name=l85 lab=M2}
 C {lab_pin.sym} 640 960 0 0 {name=l86 lab=VN2}
 C {lab_pin.sym} 680 990 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 680 960 0 1 {name=l88 lab=VSS}
-T {two sink_is2 main units} 600 1010 0 0 0.2 0.2 {}
+T {one sink_is2 main unit} 600 1010 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 990 960 0 0 {name=MC3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1010 930 0 1 {name=l89 lab=VN2}
 C {lab_pin.sym} 970 960 0 0 {name=l90 lab=ENB}
@@ -185,13 +185,13 @@ C {lab_pin.sym} 20 1250 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 20 1220 0 1 {name=l104 lab=VSS}
 T {off clamp} -60 1270 0 0 0.2 0.2 {}
 T {Is1 master legs} -100 1380 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1480 0 0 {name=MP6 l=4u w=4u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1480 0 0 {name=MP6 l=4u w=4u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1450 0 1 {name=l105 lab=VDDA}
 C {lab_pin.sym} -20 1480 0 0 {name=l106 lab=VPF}
 C {lab_pin.sym} 20 1510 0 1 {name=l107 lab=VNF}
 C {lab_pin.sym} 20 1480 0 1 {name=l108 lab=VDDA}
-T {10 uA} -60 1530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 330 1480 0 0 {name=MN5 l=10u w=10u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+T {5 uA} -60 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 330 1480 0 0 {name=MN5 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 350 1450 0 1 {name=l109 lab=VNF}
 C {lab_pin.sym} 310 1480 0 0 {name=l110 lab=VNF}
 C {lab_pin.sym} 350 1510 0 1 {name=l111 lab=VSS}
@@ -215,31 +215,19 @@ C {lab_pin.sym} 1300 1480 0 0 {name=l122 lab=VP1C}
 C {lab_pin.sym} 1340 1510 0 1 {name=l123 lab=VP1}
 C {lab_pin.sym} 1340 1480 0 1 {name=l124 lab=VDDA}
 T {vds_source cascode unit} 1260 1530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1650 1480 0 0 {name=MM5 l=7.2u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1670 1450 0 1 {name=l125 lab=VDDA}
-C {lab_pin.sym} 1630 1480 0 0 {name=l126 lab=VP1}
-C {lab_pin.sym} 1670 1510 0 1 {name=l127 lab=P2}
-C {lab_pin.sym} 1670 1480 0 1 {name=l128 lab=VDDA}
-T {vds_source main unit} 1590 1530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1740 0 0 {name=MM6 l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1710 0 1 {name=l129 lab=P2}
-C {lab_pin.sym} -20 1740 0 0 {name=l130 lab=VP1C}
-C {lab_pin.sym} 20 1770 0 1 {name=l131 lab=VP1}
-C {lab_pin.sym} 20 1740 0 1 {name=l132 lab=VDDA}
-T {vds_source cascode unit} -60 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 330 1740 0 0 {name=MN6 l=10u w=10u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 330 1740 0 0 {name=MN6 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 350 1710 0 1 {name=l133 lab=VP1}
 C {lab_pin.sym} 310 1740 0 0 {name=l134 lab=VNF}
 C {lab_pin.sym} 350 1770 0 1 {name=l135 lab=VSS}
 C {lab_pin.sym} 350 1740 0 1 {name=l136 lab=VSS}
-T {two units, 10 uA} 270 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 660 1740 0 0 {name=MN7 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {one unit, 5 uA} 270 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 1740 0 0 {name=MN7 l=10u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 1710 0 1 {name=l137 lab=VP1C}
 C {lab_pin.sym} 640 1740 0 0 {name=l138 lab=VNF}
 C {lab_pin.sym} 680 1770 0 1 {name=l139 lab=VSS}
 C {lab_pin.sym} 680 1740 0 1 {name=l140 lab=VSS}
-T {5 uA} 600 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 990 1740 0 0 {name=MP7 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {2.5 uA} 600 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 990 1740 0 0 {name=MP7 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1010 1710 0 1 {name=l141 lab=VDDA}
 C {lab_pin.sym} 970 1740 0 0 {name=l142 lab=VP1C}
 C {lab_pin.sym} 1010 1770 0 1 {name=l143 lab=VP1C}
@@ -412,3 +400,17 @@ C {lab_pin.sym} 970 3320 0 0 {name=l246 lab=EN}
 C {lab_pin.sym} 1010 3350 0 1 {name=l247 lab=PULL_LOW}
 C {lab_pin.sym} 1010 3320 0 1 {name=l248 lab=VSS}
 T {opens once EN collapses} 930 3370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1980 960 0 0 {name=MP10 l=4u w=4u ng=1 m=11 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2000 930 0 1 {name=l301 lab=VDDA}
+C {lab_pin.sym} 1960 960 0 0 {name=l302 lab=VPF}
+C {lab_pin.sym} 2000 990 0 1 {name=l303 lab=BOOST}
+C {lab_pin.sym} 2000 960 0 1 {name=l304 lab=VDDA}
+T {start-up boost, 13.75 uA} 1920 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2310 960 0 0 {name=MNB l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2330 930 0 1 {name=l305 lab=BOOST}
+C {lab_pin.sym} 2290 960 0 0 {name=l306 lab=K2}
+C {lab_pin.sym} 2330 990 0 1 {name=l307 lab=VN2}
+C {lab_pin.sym} 2330 960 0 1 {name=l308 lab=VSS}
+T {off once bias ok trips} 2250 1010 0 0 0.2 0.2 {}
+T {The boost doubles the charge current of the heavy VN2 line until K2 falls near its final value,
+so the master leg carries one unit of current and start-up stays within 5 us.} 1920 1050 0 0 0.2 0.2 {}

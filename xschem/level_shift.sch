@@ -13,7 +13,7 @@ C {iopin.sym} -160 -290 0 0 {name=p3 lab=VSS}
 C {ipin.sym} -40 -290 0 0 {name=p4 lab=IN}
 C {opin.sym} -400 -250 0 0 {name=p5 lab=EN}
 C {opin.sym} -280 -250 0 0 {name=p6 lab=ENB}
-C {sg13g2_pr/sg13_hv_pmos.sym} -300 -110 0 0 {name=MRAIL l=10u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 -110 0 0 {name=MRAIL l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 -140 0 1 {name=l1 lab=VDDA}
 C {lab_pin.sym} -320 -110 0 0 {name=l2 lab=VDDL}
 C {lab_pin.sym} -280 -80 0 1 {name=l3 lab=VDDL}
@@ -43,43 +43,43 @@ C {lab_pin.sym} -320 90 0 0 {name=l18 lab=B3}
 C {lab_pin.sym} -280 120 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} -280 90 0 1 {name=l20 lab=VSS}
 T {bleed stack} -260 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 60 90 0 0 {name=MPU1 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 90 0 0 {name=MPU1 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 60 0 1 {name=l21 lab=VDDL}
 C {lab_pin.sym} 40 90 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 80 120 0 1 {name=l23 lab=U1}
 C {lab_pin.sym} 80 90 0 1 {name=l24 lab=VDDL}
 T {weak pull-up} 100 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 90 0 0 {name=MPU2 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 90 0 0 {name=MPU2 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 60 0 1 {name=l25 lab=U1}
 C {lab_pin.sym} 400 90 0 0 {name=l26 lab=VSS}
 C {lab_pin.sym} 440 120 0 1 {name=l27 lab=U2}
 C {lab_pin.sym} 440 90 0 1 {name=l28 lab=VDDL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 90 0 0 {name=MPU3 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 90 0 0 {name=MPU3 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 60 0 1 {name=l29 lab=U2}
 C {lab_pin.sym} 760 90 0 0 {name=l30 lab=VSS}
 C {lab_pin.sym} 800 120 0 1 {name=l31 lab=U3}
 C {lab_pin.sym} 800 90 0 1 {name=l32 lab=VDDL}
-C {sg13g2_pr/sg13_hv_pmos.sym} -300 290 0 0 {name=MPU4 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 290 0 0 {name=MPU4 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 260 0 1 {name=l33 lab=U3}
 C {lab_pin.sym} -320 290 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} -280 320 0 1 {name=l35 lab=U4}
 C {lab_pin.sym} -280 290 0 1 {name=l36 lab=VDDL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 60 290 0 0 {name=MPU5 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 290 0 0 {name=MPU5 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 260 0 1 {name=l37 lab=U4}
 C {lab_pin.sym} 40 290 0 0 {name=l38 lab=VSS}
 C {lab_pin.sym} 80 320 0 1 {name=l39 lab=U5}
 C {lab_pin.sym} 80 290 0 1 {name=l40 lab=VDDL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 290 0 0 {name=MPU6 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 290 0 0 {name=MPU6 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 260 0 1 {name=l41 lab=U5}
 C {lab_pin.sym} 400 290 0 0 {name=l42 lab=VSS}
 C {lab_pin.sym} 440 320 0 1 {name=l43 lab=U6}
 C {lab_pin.sym} 440 290 0 1 {name=l44 lab=VDDL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 290 0 0 {name=MPU7 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 290 0 0 {name=MPU7 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 260 0 1 {name=l45 lab=U6}
 C {lab_pin.sym} 760 290 0 0 {name=l46 lab=VSS}
 C {lab_pin.sym} 800 320 0 1 {name=l47 lab=U7}
 C {lab_pin.sym} 800 290 0 1 {name=l48 lab=VDDL}
-C {sg13g2_pr/sg13_hv_pmos.sym} -300 490 0 0 {name=MPU8 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 490 0 0 {name=MPU8 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 460 0 1 {name=l49 lab=U7}
 C {lab_pin.sym} -320 490 0 0 {name=l50 lab=VSS}
 C {lab_pin.sym} -280 520 0 1 {name=l51 lab=X}

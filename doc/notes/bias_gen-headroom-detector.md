@@ -75,7 +75,8 @@ readout's limit and 0.39 V or more under 3.0 V.
 MH1's leg carries (VDDA - Vsg) / 1.56 MOhm, about 1.5 uA at 3.3 V, and
 MH3 mirrors it, so the detector adds about 3 uA. This is worked out from
 the sizes and was not measured on its own. bias_gen as a whole draws
-92.7 uA at tt_3v3_27C (bench `bias`). In power-down MH2 and MH9 are open
+92.7 uA at tt_3v3_27C (bench `bias`), and 58.4 uA since the changes of
+`bias_gen-current-budget.md`. In power-down MH2 and MH9 are open
 and no sense current flows; the macro's power-down current is the
 `powerdown` bench's.
 

@@ -8,7 +8,9 @@ The core ran at the wrong current and the PTAT share followed it.
 
 ## Fix
 The pull-up is now two 0.5/10 um NMOS in series (MS1, MS5) and the detector MS2 is 10/1 um. SD sits at
-20 to 33 mV once the core runs (tt, -20 to 85 C), well below the injector threshold.
+20 to 33 mV once the core runs (tt, -20 to 85 C), well below the injector threshold. Both pull-up
+devices were later drawn at 0.3/20 um, because the detector sinks their whole current once the core
+runs (`bias_gen-current-budget.md`).
 
 ## Run
 Scratch operating point `/tmp/helper_bias/dc.sp` at tt, -20/27/85 C, printing v(xb.sd), before and after.

@@ -15,8 +15,8 @@ where IOUT takes 17.3 us to settle after fol_en.
 SETTLE_CYCLES is 26. READY then follows fol_en by 27 us, 1.56 times the
 17.33 us of ss_3v0_85C, and the PD release by 34.5 us at tt_3v3_27C and
 ss_3v0_85C. The wake-up stretch stays missed; only faster settling (an
-earlier fol_en, or the sensor nodes precharged during BIAS) can reach it,
-and neither has been tried.
+earlier fol_en, or the sensor nodes precharged during BIAS) can reach it.
+Three attempts at it, none kept, are in `wake-faster-settling.md`.
 
 ## Runs
 `signoff sim signoff/amiph.toml top --corner tt_3v3_27C` and, with

@@ -1,0 +1,27 @@
+# equilibrium.ngs: power-up stopped on a time step at ss_3v0_m20C
+
+## Figure
+With the current-budget changes of bias_gen and the level shifter's new
+rail device both in place, the follower bench at ss_3v0_m20C (and the
+crossing run at the same corner) stopped in the 10 us power-up of
+`benches/equilibrium.ngs` with "Timestep too small" 1.55 us in, at the
+oxide sensor, so it printed no phase margin. With either change alone the
+same deck ran through.
+
+## Cause
+A step-size failure of the power-up transient, not of the circuit: with
+free steps the integrator reached a point near VDDA = 2.3 V, where the
+headroom detector and the enables switch, with a step it could not
+shrink past. The same deck with the step held to 10 ns, or with a 20 ns
+print step, runs through and gives phase margins within 0.12 deg of those of
+either change alone (70.75 and 74.54 deg in the two A2 loops).
+
+## Fix
+The power-up transient holds its step to 10 ns (`tran 50n 10u 0 10n
+uic`). Its end state is only the seed of the Newton operating points, so
+no figure depends on the step.
+
+## Runs
+`signoff sim signoff/amiph.toml follower --corner ss_3v0_m20C` before
+the fix, and the same run folder's deck with the three power-up forms
+(10 ns step, 20 ns print step, 12 us stop) in scratch folders.
