@@ -23,9 +23,9 @@ per microsecond.
 The table gives the time of each bench in the last clean-clone CI run of
 this revision (``.ci/run``, 8 cores, nothing else running), for ``signoff
 run signoff/amiph.toml`` and ``signoff run signoff/core.toml``. The report
-gives no CPU time per run, so each figure is the wall time of its ngspice
-runs, from the times of their deck and log files. Every run has one
-thread, so these times are close to CPU time.
+gives no CPU time per run, so each figure is the wall time of its runs,
+from the times of their deck and log files. Every ngspice run has one
+thread, so these times are close to CPU time; the flow ran on two.
 
 .. list-table::
    :header-rows: 1
@@ -34,63 +34,75 @@ thread, so these times are close to CPU time.
      - Runs
      - Seconds
      - Longest run (s)
-   * - offset
-     - 100
-     - 1435
-     - 23
-   * - drift
-     - 93
-     - 1785
-     - 25
-   * - channel
-     - 4
-     - 75
-     - 20
-   * - vi
-     - 4
-     - 58
-     - 16
-   * - follower
-     - 4
-     - 84
-     - 24
-   * - bias
-     - 4
-     - 76
-     - 23
-   * - top
-     - 4
-     - 2272
-     - 596
    * - powerdown
      - 1
-     - 31
-     - 31
+     - 48
+     - 48
+   * - top
+     - 4
+     - 3836
+     - 966
+   * - model
+     - 4
+     - 787
+     - 203
+   * - flow
+     - 1
+     - 59
+     - 59
+   * - channel
+     - 4
+     - 104
+     - 29
+   * - bias
+     - 4
+     - 86
+     - 23
+   * - vi
+     - 4
+     - 78
+     - 22
    * - sweep
      - 1
-     - 1115
-     - 1115
+     - 1783
+     - 1783
+   * - follower
+     - 4
+     - 115
+     - 30
+   * - drift
+     - 93
+     - 2257
+     - 33
+   * - offset
+     - 100
+     - 2177
+     - 29
+   * - logic
+     - 1
+     - 0
+     - 0
    * - core_loops (core.toml)
      - 4
-     - 87
-     - 23
+     - 97
+     - 27
 
-The DC benches (offset, drift, channel, vi, follower) each spend about
-half their time in the 10 us power-up that seeds Newton
-(``benches/equilibrium.ngs``), and none falls back to a transient
-operating point. The whole, about 7000 s of bench time, is held up at its
-end by the typical sweep, which starts with the other benches and runs on
-one thread for 19 minutes.
+The DC benches spend about half their time in the 10 us power-up that
+seeds Newton (``benches/equilibrium.ngs``), and none falls back to a
+transient operating point. The whole, about 11400 s of bench time, is held
+up by the typical sweep, which runs on one thread for 30 minutes. The
+routed sequencer netlist made the whole-circuit transients about 65 %
+slower than the synthesised one (``doc/notes/sweep-time-out.md``).
 
 3 CI
 ====
 
-CI runs ``make`` (netlists, synthesis and the drawn core's GDS, a few
-seconds) and then ``make test``: the project's own tests and rule checks
-(under a minute), ``signoff run`` on both configurations, and the sweep
-plot from the sign-off run's log, so the sweep runs once. On this machine
-``.ci/run`` on a clean clone took 1660 s (28 minutes) of wall time with
-nothing else running, and 1856 s (31 minutes) in an earlier run of the
-same circuits while the two runs of ``runs/order.toml`` held two of the
-eight cores. On a two-core machine the 7000 s of bench time alone come to
-about an hour, inside the 120-minute limit; that was not run.
+CI runs ``make`` (netlists, synthesis, the sequencer's routed netlist from
+the stock flow in about a minute, and the drawn core's GDS) and then
+``make test``: the project's own tests and rule checks, ``signoff run`` on
+both configurations with their planted faults, and the datasheet with its
+plots from the sign-off runs. On this machine ``.ci/run`` on a clean clone
+took 2622 s (44 minutes) of wall time with nothing else running, over the
+30-minute aim, because the sweep alone takes 30 minutes. On a two-core
+machine the 11400 s of bench time come to about 95 minutes, inside the
+120-minute limit; that was not run.

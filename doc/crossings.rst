@@ -12,8 +12,9 @@ amiph crossing corners
 Each block's shortest bench was run once, outside CI, at the crossings
 that the specification's ranges allow beyond the four locked corners. The
 run is ``make crossings`` (``signoff run runs/crossings.toml``) of the
-revision that draws the Is2 units at 112.5/19 um and senses VDDA on
-bias_ok, with the core extracted from its drawn layout and every other
+revision with bias_gen within its current budget
+(``doc/notes/bias_gen-current-budget.md``) and the level shifter's new
+rail device, with the core extracted from its drawn layout and every other
 block from its schematic. It ended in SIGNOFF PASS, and no log of it holds
 a transient operating point.
 
@@ -66,10 +67,10 @@ Is2 at pH 10.01 with the reference held from 27 C.
      - ff_3v6_m20C_wcs
    * - start-up, us (bias)
      - at most 5
-     - 4.11
-     - 2.69
-     - 2.59
-     - 4.21
+     - 4.44
+     - 3.79
+     - 3.90
+     - 4.32
    * - gain (channel)
      - 0.99 to 1.01
      - 0.99995
@@ -80,8 +81,8 @@ Is2 at pH 10.01 with the reference held from 27 C.
      - at most 0.5
      - 0.0008
      - 0.0019
-     - 0.0026
-     - 0.0012
+     - 0.0025
+     - 0.0009
    * - Is2 knee, V (channel)
      - at most 0.52
      - 0.22
@@ -108,19 +109,22 @@ Is2 at pH 10.01 with the reference held from 27 C.
      - 0.0024
    * - phase margin, deg (follower)
      - at least 45
-     - 70.6
+     - 70.8
      - 70.8
      - 71.2
-     - 72.0
+     - 72.1
    * - power-down current, nA (powerdown)
      - at most 200
-     - 1.4
-     - 31.7
-     - 8.9
-     - 4.8
+     - 1.7
+     - 35.7
+     - 9.6
+     - 6.7
 
 Every block works at every crossing and meets every row, so no crossing
 became a row of its own. The start-up time is longest when cold with the
-resistors at their worst case (4.21 us at ff_3v6_m20C_wcs and 4.11 us at
-ss_3v0_m20C), 0.79 us inside its limit. IOUT at zero input is the larger
+resistors at their worst case (4.32 us at ff_3v6_m20C_wcs and 4.44 us at
+ss_3v0_m20C), 0.56 us inside its limit. A first run of this revision
+stopped in the follower bench's power-up at ss_3v0_m20C on a time step,
+which the held power-up step mended
+(``doc/notes/equilibrium-power-up-step.md``). IOUT at zero input is the larger
 of its values at VDDA 3.0 and 3.6 V.

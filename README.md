@@ -30,73 +30,69 @@ sequencer on a switched 1.2 V domain brings it out of power-down.
 
 ## 1 Results
 
-The table below gives each row of the specification as the CI run of this
-revision left it: `signoff run signoff/amiph.toml`, whole, made by
-`.ci/run` on a clean clone, on 8 cores. In that run the two channels are
-the drawn core (`layout/core.tcl`), extracted with its wiring
-capacitance, and every other block is its transistor-level xschem
-schematic; the sequencer is its synthesised sg13g2_stdcell netlist in
-transistors. No figure comes from a model yet.
+The datasheet is `doc/datasheet.rst`, which `make test` generates from the
+sign-off runs, with every figure's source and run. The table below gives
+each row of the specification as the CI run of this revision left it:
+`signoff run signoff/amiph.toml`, whole, made by `.ci/run` on a clean
+clone, on 8 cores. In that run the two channels are the drawn core
+(`layout/core.tcl`), extracted with its wiring capacitance, every other
+analog block is its transistor-level xschem schematic, and the sequencer
+is its routed sg13g2_stdcell netlist in transistors. The model row comes
+from the real-number model against those transistors, the logic row from
+the RTL and the model, and the flow rows from the routed sequencer.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
-| offset | 3 sigma within 6 mV | mean 0.17 mV, sigma 0.99 mV, 3 sigma -2.80 to +3.14 mV, 100 samples | tt_3v3_27C | met |
-| offset_stretch | 3 sigma within 3 mV | +3.14 mV | tt_3v3_27C | missed (stretch) |
-| drift | within 2 mV | 0.00035 mV at worst | tt_3v3_27C | met |
-| drift_mismatch | within 2 mV, every sample | -0.74 to +0.94 mV over 30 samples | ff_3v6_m20C | met |
+| offset | 3 sigma within 6 mV | mean 0.17 mV, sigma 0.99 mV, 3 sigma -2.81 to +3.15 mV, 100 samples | tt_3v3_27C | met |
+| offset_stretch | 3 sigma within 3 mV | +3.15 mV | tt_3v3_27C | missed (stretch) |
+| drift | within 2 mV | 0.00021 to 0.00035 mV | tt, ss_3v0_85C, ff_3v6_m20C | met |
+| drift_mismatch | within 2 mV, every sample | -0.74 to +0.95 mV over 30 samples at each | tt, ss_3v0_85C, ff_3v6_m20C | met |
 | gain | 0.99 to 1.01 | 0.99994 to 0.99995 | all four | met |
-| linearity | at most 0.5 mV | 0.0014 mV at worst | ss_3v0_85C | met |
-| gm | 40 to 60 uS | 45.1 to 57.0 uS | ss_3v0_85C, ff_3v6_m20C | met |
-| stability | at least 45 deg | 69.1 deg at worst of four loops | ff_3v6_m20C | met |
-| startup | at most 5 us | 2.95 to 4.11 us | ff_3v6_m20C, ss_3v0_m20C | met |
+| linearity | at most 0.5 mV | 0.0017 mV at worst | all four | met |
+| gm | 40 to 60 uS | 45.1 to 57.1 uS | all four | met |
+| stability | at least 45 deg | 69.2 deg at worst of four loops | all four | met |
+| startup | at most 5 us | 3.39 to 4.61 us | all four | met |
 | wake | at most 50 us | 34.51 us at every corner | all four | met |
-| wake_settled | within 1 mV | -0.022 mV at worst | ss_3v0_m20C | met |
+| wake_settled | within 1 mV | -0.0001 to +0.0813 mV | all four | met |
 | wake_stretch | at most 20 us | 34.51 us | all four | missed (stretch) |
-| supply_active | at most 0.8 mA | 0.652 mA (VDDD 0.16 uA) | tt_3v3_27C | met |
-| supply_pd | at most 200 nA | 67.1 nA (VDDA 65.8 nA, VDDD 1.3 nA) | ff_3v6_m20C, 85 C | met |
-| function_tt | 1.0 to 1.5 uA/pH | 1.260 uA/pH | tt_3v3_27C | met |
-| function | 1.0 to 1.5 uA/pH | 1.125 to 1.424 uA/pH | ss_3v0_85C, ff_3v6_m20C | met |
-| model, logic, flow | | not built | | open |
+| supply_active | at most 0.8 mA | 0.621 mA | tt_3v3_27C | met |
+| supply_pd | at most 200 nA | 81.9 nA (VDDA 80.6 nA, VDDD 1.26 nA) | ff_3v6_m20C, 85 C | met |
+| function_tt | 1.0 to 1.5 uA/pH | 1.2603 uA/pH | tt_3v3_27C | met |
+| function | 1.0 to 1.5 uA/pH | 1.126 to 1.425 uA/pH | all four | met |
+| model | within 2 % | +0.030 to +0.046 % (model against transistors) | all four | met |
+| logic | no failure | 0 failures | RTL | met |
+| flow_setup | slack at least 0 | 4.83 ns | slow and fast, 5 % derate | met |
+| flow_hold | slack at least 0 | 0.153 ns | slow and fast, 5 % derate | met |
+| flow_route | no violation | 0 | routed | met |
 
 No DC bench log of that run holds a transient operating point: every DC
 operating point is found by Newton from a settled power-up
 (`benches/equilibrium.ngs`), and a bench fails when it cannot be.
 
 The drawn core is signed off on its own by `signoff run
-signoff/core.toml` in the same CI run (SIGNOFF PASS). It measures 502.9 x
-696.7 um, is DRC and LVS clean, and its four follower loops, extracted,
-have at least 69.1 deg of phase margin (ff_3v6_m20C). The project's own
-measurement of LU.b and of the wide-line spacings (`scripts/rules.tcl`)
-passes on the same GDS.
+signoff/core.toml` in the same CI run. It is DRC and LVS clean, and its
+four follower loops, extracted, keep the phase margin that the datasheet
+gives. The project's own measurement of LU.b and of the wide-line
+spacings (`scripts/rules.tcl`) passes on the same GDS.
 
-Further figures of the CI run:
+Four planted faults are caught in that run, each a patch in
+`tests/faults/` applied to a copy. The Is2 master leg drawn at one
+device slows the bias start-up and fails spec:startup, the degeneration
+resistor of vi_conv drawn at half its length moves Gm (and the model's
+IOUT per pH with it) and fails spec:gm, READY decoded from the wrong
+state bit fails spec:logic, and one Is2 unit's source left open in the
+drawn core fails LVS in the core's run.
 
-| Figure | Value | Bench |
-|---|---|---|
-| Is2 1 % knee, pH 10.01 | 0.22 to 0.26 V, margin 0.33 V or more | channel |
-| IOUT at zero input, input-referred | 0.0015 mV at most, VDDA 3.0 and 3.6 V | vi |
-| settling after fol_en, 1 mV band | 10.9 (ff_3v6_m20C) to 17.3 us (ss_3v0_85C) | top |
-| sources at pH 7, reference from the sensor equation | 0.779 to 0.837 V | top |
-| largest enable-line voltage | 2.99 V active (ff_3v6_m20C), 3.05 V in power-down (ff, 85 C) | top, powerdown |
-| bias_gen current | 81 to 103 uA | bias |
+The supply faults (VDDD absent, VDDA absent, dips to 2.0 and 1.5 V with
+the clock stopped, and a 3.6 to 3.0 V step) are run outside CI by `make
+order`, and the crossing corners by `make crossings`; their results are
+in `doc/order.rst` and `doc/crossings.rst`. With the clock stopped in
+READY, a dip clears READY within half a microsecond and READY returns
+only after a whole new sequence. IOUT holds 1 mV while READY is high
+only for VDDA falls of at most 0.1 V/us, which the datasheet states.
 
-The planted circuit fault (`tests/faults/is2_master_leg.patch`) moves the
-start-up to 9.6 to 11.9 us and fails spec:startup, and the planted layout
-fault (`tests/faults/layout_is2_source_open.patch`) fails LVS, both in
-that run. The typical sweep of IOUT against pH is `doc/sweep.png`, made
-from the sign-off run's log. The supply faults (VDDD absent, VDDA absent,
-dips to 2.0 and 1.5 V with the clock stopped, and a 3.6 to 3.0 V step)
-are run outside CI by `make order`, and the crossing corners by `make
-crossings`; their results are in `doc/order.rst` and `doc/crossings.rst`.
-With the clock stopped in READY, a dip to 2.0 or 1.5 V clears READY 0.34
-to 0.45 us into its 0.5 us edge and READY returns only after a whole new
-sequence. IOUT holds 1 mV while READY is high only for VDDA falls of at
-most 0.1 V/us (ss_3v0_m20C, scratch decks of the order bench); faster
-edges move it by up to 80.7 mV before READY falls, which
-`signoff/pending` lists. Every crossing passes.
-
-Rows not met, and every part of the specification that is not built yet,
-are listed in `signoff/pending`, which CI prints.
+Rows not met, each with its best figure and its recorded attempts, are
+listed in `signoff/pending`, which CI prints.
 
 ## 2 Set-up
 
@@ -182,6 +178,13 @@ rppd against a 1.1 uA current of the flat family and trips at 2.33 to
 2.50 V over the corners, between the readout's own limit near 2.0 V and
 the 3.0 V bottom of the range (`doc/notes/bias_gen-headroom-detector.md`).
 The line is active low, so an absent VDDA reads as not ready.
+
+The real-number model `model/amiph.sv` has the macro's pins, with IOUT,
+the supplies and the sensor sources as reals, and runs `rtl/seq.sv`
+itself for its wake-up. The `model` bench writes its parameters at each
+corner from simulations of the bias generator, the extracted core and the
+V-I converter, and compares its IOUT per pH with the same transistors'.
+Section 6 of the datasheet gives its equation and use.
 
 ## 5 Layout of the repository
 
