@@ -100,15 +100,20 @@ datasheet:
 # ----------------------------------------------------------------------------
 # Runs outside CI, recorded in doc/
 # ----------------------------------------------------------------------------
-.PHONY: crossings order
+.PHONY: crossings order slew
 crossings: netlists layout
 	@mkdir -p build
 	@set -o pipefail; signoff run runs/crossings.toml | tee build/crossings.txt
 
-# about an hour of ngspice at each of its two corners
+# about 95 minutes of ngspice at each of its two corners
 order: netlists layout
 	@mkdir -p build
 	@set -o pipefail; signoff run runs/order.toml | tee build/order.txt
+
+# a quarter of an hour of ngspice at each of the same two corners
+slew: netlists layout
+	@mkdir -p build
+	@set -o pipefail; signoff run runs/slew.toml | tee build/slew.txt
 
 # ----------------------------------------------------------------------------
 # CI

@@ -11,12 +11,14 @@ amiph crossing corners
 
 Each block's shortest bench was run once, outside CI, at the crossings
 that the specification's ranges allow beyond the four locked corners. The
-run is ``make crossings`` (``signoff run runs/crossings.toml``) of the
-revision with bias_gen within its current budget
-(``doc/notes/bias_gen-current-budget.md``) and the level shifter's new
-rail device, with the core extracted from its drawn layout and every other
-block from its schematic. It ended in SIGNOFF PASS, and no log of it holds
-a transient operating point.
+run is ``make crossings`` (``signoff run runs/crossings.toml``) of this
+revision, with bias_gen within its current budget
+(``doc/notes/bias_gen-current-budget.md``), the level shifter's new rail
+device, the core extracted from its drawn layout, the sequencer as its
+routed netlist (in the power-down bench) and every other block from its
+schematic. It ended in SIGNOFF PASS, and no log of it holds a transient
+operating point. An earlier run with the synthesised sequencer netlist in
+place of the routed one gave the same figures to the digits shown.
 
 The corners are listed below.
 

@@ -124,9 +124,9 @@ that run. A case whose run is not built yet says so.
      - CI time
      - One whole-circuit bench for wake-up, function and current; the clock
        stops once READY is high.
-     - ``doc/cpu_time.rst``: ``top`` takes 2272 s over its four corners,
-       596 s at most for one, and the clean-clone CI took 28 minutes on 8
-       cores.
+     - ``doc/cpu_time.rst``: ``top`` takes 3836 s over its four corners,
+       966 s at most for one, with the routed sequencer; the clean-clone CI
+       took 44 minutes on 8 cores, held up by the typical sweep (R3-4).
    * - DR11
      - The sign of the channel gain was undefined.
      - breaks a locked row as worded
@@ -152,7 +152,11 @@ that run. A case whose run is not built yet says so.
      - The case ``seq bias_ok_n reaches D only through two flops, else
        resets`` of ``tests/seq.tcl`` follows bias_ok_n through the
        synthesised netlist (passes), and finds a planted direct use. The
-       locked ``logic`` bench is not built yet.
+       ``logic`` bench of the CI run (``benches/logic_tb.sv``, around the
+       model and ``rtl/seq.sv``) holds bias_ok low for 100 edges, in which
+       the sequence stays in BIAS, and then checks that READY follows the
+       synchronised bias_ok by the expected count of edges, with no
+       failure.
    * - R3-1
      - Nearly every DC operating point was ngspice's transient fallback,
        a 10 us snapshot; at ss_3v0_m20C it made the channel sweep read
@@ -177,13 +181,15 @@ that run. A case whose run is not built yet says so.
        flop in seq, cleared asynchronously by bias_ok's loss, gates READY
        and sends the sequence back to OFF.
      - ``order`` bench at ss_3v0_m20C and ff_3v6_m20C at 85 C, outside CI
-       (``doc/order.rst``): in both dips READY falls 0.34 to 0.45 us into
-       the 0.5 us edge without a clock, stays under 0.6 mV through the dip,
-       and returns only after a whole sequence, 30.0 us after VDDA, within
-       0.02 mV of final. IOUT moves by 8.0 to 80.7 mV before READY falls,
-       which misses the project's 1 mV excursion row; the edge alone
-       couples 1.6 mV with VDDA still in range, so it is listed in
-       ``signoff/pending`` with the slew limit of 0.1 V/us. ``tests/seq.tcl``
+       (``make order``, ``doc/order.rst``): in both dips READY falls 0.31
+       to 0.43 us into the 0.5 us edge without a clock, stays under 0.1 mV
+       through the dip, and returns only after a whole sequence, 30.0 us
+       after VDDA, within 0.02 mV of final. IOUT moves by 3.3 to 29.9 mV
+       before READY falls, which misses the project's 1 mV excursion row;
+       the edge alone couples 1.6 mV with VDDA still in range, so it is
+       listed in ``signoff/pending``. The ``slew`` bench (``make slew``)
+       holds 1 mV at both corners for falls of 0.05 V/us, the limit that
+       the datasheet states. ``tests/seq.tcl``
        (Icarus, RTL and netlist) drops bias_ok in SETTLE and READY with the
        clock stopped and passes, and fails on the planted copy without the
        clear.
@@ -197,8 +203,11 @@ that run. A case whose run is not built yet says so.
      - CI time
      - One sweep, in the sign-off run, with the plot made from its log;
        operating points without the transient fallback.
-     - ``doc/cpu_time.rst``: 28 minutes on 8 cores (31 minutes with two
-       long runs outside CI sharing the machine).
+     - ``doc/cpu_time.rst``: 44 minutes on 8 cores, over the 30-minute
+       aim. The sweep alone takes 30 minutes with the routed sequencer, and
+       looser tolerances stop on a time step at the first clock edges
+       (``doc/notes/sweep-time-out.md``); before the routed sequencer the
+       same CI took 28 minutes.
    * - R3-5
      - A shorter SETTLE cannot reach the 20 us stretch alone.
      - stretch row
@@ -221,10 +230,11 @@ that run. A case whose run is not built yet says so.
      - datasheet figure
      - Treated as supply rejection; READY must stay high.
      - The step case of the ``order`` bench (``doc/order.rst``): READY
-       stays high (1.08 V at least at ss_3v0_m20C), and IOUT moves by 3.2
-       mV (ss_3v0_m20C) and 2.9 mV (ff, 85 C) at 1.2 V/us. Scratch falls
-       at ss_3v0_m20C hold 1 mV at 0.1 V/us, the slew that the datasheet
-       will state.
+       stays high (1.08 V at least at ss_3v0_m20C), and IOUT moves by 3.5
+       mV (ss_3v0_m20C) and 3.2 mV (ff, 85 C) at 1.2 V/us. The ``slew``
+       bench (``make slew``) holds 1 mV at both corners for falls of
+       0.05 V/us, which the datasheet states; at 0.1 V/us it reads 0.96 mV
+       at ss_3v0_m20C and 1.02 mV at ff, 3.6 V, 85 C.
    * - R3-8
      - No bench exercises the asynchronous READY clear.
      - untested function

@@ -6,10 +6,8 @@
 source [file join [pwd] scripts datasheet.tcl]
 source [file join [pwd] scripts log_table.tcl]
 
-set sheet_alone [expr {[info commands report] eq ""}]
-if {$sheet_alone} {
-    source [file join [pwd] tests report.tcl]
-}
+source [file join [pwd] tests report.tcl]
+set sheet_mark [report_begin]
 
 set sheet_runs   tests/cases/datasheet_runs
 set sheet_folder [file join build tests datasheet]
@@ -93,7 +91,4 @@ puts $channel "Index   wake_t_us       wake_iout_ua\n-----\n0\t0.0\t1.0\n2\t0.4\
 close $channel
 report "log table row out of order fails" [sheet_fails { log_table::read $garbled {wake_t_us wake_iout_ua} 1 }] "no error"
 
-if {$sheet_alone} {
-    report_summary
-    if {$failed} { exit 1 }
-}
+report_end datasheet $sheet_mark

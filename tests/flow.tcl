@@ -7,12 +7,8 @@
 # then shares.
 source [file join [file dirname [info script]] .. flow run.tcl]
 
-set flow_alone [expr {[info commands report] eq ""}]
-if {$flow_alone} {
-    source [file join [file dirname [info script]] report.tcl]
-}
-set flow_passed_before $passed
-set flow_failed_before $failed
+source [file join [file dirname [info script]] report.tcl]
+set flow_mark [report_begin]
 set flow_cases [file join [file dirname [info script]] cases]
 
 # ----------------------------------------------------------------------------
@@ -75,7 +71,4 @@ flow_expect_error "no corner" {flow_report::figures {} ""}
 # ----------------------------------------------------------------------------
 # Summary
 # ----------------------------------------------------------------------------
-puts "flow: [expr {$passed - $flow_passed_before}] passed, [expr {$failed - $flow_failed_before}] failed"
-if {$flow_alone} {
-    report_summary
-}
+report_end flow $flow_mark

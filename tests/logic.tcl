@@ -6,12 +6,8 @@
 set logic_root [pwd]
 source [file join $logic_root benches logic.tcl]
 
-set logic_alone [expr {[info commands report] eq ""}]
-if {$logic_alone} {
-    source [file join $logic_root tests report.tcl]
-}
-set logic_passed_before $passed
-set logic_failed_before $failed
+source [file join $logic_root tests report.tcl]
+set logic_mark [report_begin]
 
 proc logic_case {name} {
     logic::read_file [file join tests cases $name]
@@ -54,7 +50,4 @@ logic_expect "lint_off without a reason"      logic::bare_lint_offs  logic_lint_
 # ----------------------------------------------------------------------------
 # Summary
 # ----------------------------------------------------------------------------
-puts "logic: [expr {$passed - $logic_passed_before}] passed, [expr {$failed - $logic_failed_before}] failed"
-if {$logic_alone} {
-    report_summary
-}
+report_end logic $logic_mark

@@ -11,12 +11,8 @@ set model_cases  [file join $model_root tests cases]
 file mkdir $model_folder
 source [file join $model_root benches model.tcl]
 
-set model_alone [expr {[info commands report] eq ""}]
-if {$model_alone} {
-    source [file join $model_root tests report.tcl]
-}
-set model_passed_before $passed
-set model_failed_before $failed
+source [file join $model_root tests report.tcl]
+set model_mark [report_begin]
 
 proc model_text {name} {
     global model_cases
@@ -182,7 +178,4 @@ if {[auto_execok iverilog] eq "" || [auto_execok vvp] eq ""} {
 # ----------------------------------------------------------------------------
 # Summary
 # ----------------------------------------------------------------------------
-puts "model: [expr {$passed - $model_passed_before}] passed, [expr {$failed - $model_failed_before}] failed"
-if {$model_alone} {
-    report_summary
-}
+report_end model $model_mark

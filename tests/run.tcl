@@ -15,6 +15,7 @@ set root   [pwd]
 set folder [file join $root build tests]
 file mkdir $folder
 source [file join [file dirname [info script]] report.tcl]
+set run_mark [report_begin]
 
 # ----------------------------------------------------------------------------
 # Helpers
@@ -69,10 +70,6 @@ proc figures {text} {
         }
     }
     return $found
-}
-
-proc near {value expected tolerance} {
-    expr {[string is double -strict $value] && abs($value - $expected) <= $tolerance}
 }
 
 # Checks each {figure expected tolerance} against every value printed under
@@ -248,6 +245,32 @@ expect order_never $text {
 }
 
 # ----------------------------------------------------------------------------
+# slew bench: excursion while READY is high in a slow VDDA fall
+# ----------------------------------------------------------------------------
+# The two stand-ins differ only in the order of the spikes in the fall.
+foreach case {a b} {
+    set text [run_bench slew_$case benches/slew.sp tests/cases/amiph_slew_$case.sp]
+    expect slew_$case $text {
+        wake_us                33.005   1e-3
+        sens_us                50.040   1e-3
+        fall_start_ready_v     1.2      1e-6
+        fall_ready_low_us      4.305    1e-3
+        fall_ready_low_vdda_v  3.08475  1e-4
+        fall_excursion_mv      0.79936  1e-4
+    }
+}
+set text [run_bench slew_late benches/slew.sp tests/cases/amiph_slew_late.sp]
+expect slew_late $text {
+    sens_us            missing  0
+    fall_excursion_mv  missing  0
+}
+set text [run_bench slew_stays benches/slew.sp tests/cases/amiph_slew_stays.sp]
+expect slew_stays $text {
+    fall_ready_low_us      missing  0
+    fall_ready_low_vdda_v  missing  0
+}
+
+# ----------------------------------------------------------------------------
 # sweep table reader
 # ----------------------------------------------------------------------------
 set points [sweep_table::read tests/cases/sweep_good.log]
@@ -276,4 +299,4 @@ source tests/datasheet.tcl
 # ----------------------------------------------------------------------------
 # Summary
 # ----------------------------------------------------------------------------
-report_summary
+report_end all $run_mark

@@ -25,12 +25,8 @@ foreach seq_parameter {BIAS_CYCLES SETTLE_CYCLES} {
     incr seq_whole $seq_value
 }
 
-set seq_alone [expr {[info commands report] eq ""}]
-if {$seq_alone} {
-    source [file join $seq_root tests report.tcl]
-}
-set seq_passed_before $passed
-set seq_failed_before $failed
+source [file join $seq_root tests report.tcl]
+set seq_mark [report_begin]
 
 # ----------------------------------------------------------------------------
 # Bench
@@ -324,7 +320,4 @@ if {[catch {seq_cells_of $seq_netlist} seq_cells]} {
 # ----------------------------------------------------------------------------
 # Summary
 # ----------------------------------------------------------------------------
-puts "seq: [expr {$passed - $seq_passed_before}] passed, [expr {$failed - $seq_failed_before}] failed"
-if {$seq_alone} {
-    report_summary
-}
+report_end seq $seq_mark

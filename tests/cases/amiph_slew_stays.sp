@@ -1,0 +1,17 @@
+* ============================================================================
+* amiph_slew_stays.sp    amiph stand-in whose READY never falls
+* ============================================================================
+* READY rises at 38.005 us and stays high through the whole fall, so the
+* time and the supply at which it falls cannot be printed.
+.subckt amiph VDDA VDDD VSS NIT_D NIT_S OXI_D OXI_S IOUT CLK RST_N PD READY
+Ia      VDDA  VSS 50n
+Vns     NIT_S VSS 0.79
+Vos     OXI_S VSS 0.81
+Rnd     NIT_D VSS 1meg
+Rod     OXI_D VSS 1meg
+Rclk    CLK   VSS 1meg
+Rrst    RST_N VSS 1meg
+Rpd     PD    VSS 1meg
+Vready  READY VSS PWL(0 0 38u 0 38.01u 1.2)
+Iout    VSS   IOUT PWL(0 0 38u 0 38.001u 3.75u 45u 3.75u 46u -3.75u)
+.ends amiph

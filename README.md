@@ -85,11 +85,12 @@ drawn core fails LVS in the core's run.
 
 The supply faults (VDDD absent, VDDA absent, dips to 2.0 and 1.5 V with
 the clock stopped, and a 3.6 to 3.0 V step) are run outside CI by `make
-order`, and the crossing corners by `make crossings`; their results are
-in `doc/order.rst` and `doc/crossings.rst`. With the clock stopped in
-READY, a dip clears READY within half a microsecond and READY returns
-only after a whole new sequence. IOUT holds 1 mV while READY is high
-only for VDDA falls of at most 0.1 V/us, which the datasheet states.
+order`, one slow VDDA fall by `make slew`, and the crossing corners by
+`make crossings`; their results are in `doc/order.rst` and
+`doc/crossings.rst`. With the clock stopped in READY, a dip clears READY
+within half a microsecond and READY returns only after a whole new
+sequence. IOUT holds 1 mV while READY is high only for VDDA falls of at
+most 0.05 V/us, which the datasheet states.
 
 Rows not met, each with its best figure and its recorded attempts, are
 listed in `signoff/pending`, which CI prints.
@@ -104,7 +105,8 @@ make test   # the whole of CI: own tests, rule checks, signoff run on both confi
 ```
 
 `.ci/run` installs what it uses (Debian's gnuplot-nox, tcl and patch) and
-runs both. A clean-clone run took 28 minutes on 8 cores
+runs both. A clean-clone run took 44 minutes on 8 cores, over the
+30-minute aim, because the typical sweep alone takes 30 minutes
 (`doc/cpu_time.rst`).
 
 ## 3 Tools

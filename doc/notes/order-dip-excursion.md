@@ -75,7 +75,24 @@ from the sizes and was not measured. What is left at 2 V/us is the coupling
 at the start of the edge, which is over 1 mV while VDDA is in range and
 no detector that keeps bias_ok at 3.0 V can remove. The rows stay unmet
 for 0.5 us edges, and the datasheet states the slew limit instead: falls
-of at most 0.1 V/us, seen at ss_3v0_m20C only.
+of at most 0.1 V/us, seen at ss_3v0_m20C only (corrected to 0.05 V/us
+below).
+
+## Repeated on the current macro, and the slew limit corrected
+`make order` of the revision with bias_gen within its current budget, the
+stronger level-shifter rail device and the routed sequencer gives 8.2 and
+29.9 mV at ss_3v0_m20C and 3.5 and 3.3 mV at ff_3v6_85C for the 2.0 and
+1.5 V dips, READY low 0.31 to 0.43 us into the edge. The slow-fall figure
+of the scratch decks became a bench of its own, `benches/slew.sp`
+(`make slew`, `runs/slew.toml`), with one fall to 2.0 V after READY at
+both corners. At 0.1 V/us it reads 0.96 mV at ss_3v0_m20C, as the
+scratch deck did, but 1.02 mV at ff_3v6_85C, a corner that the scratch
+decks had not run; at 0.3 V/us 1.90 and 2.35 mV. The datasheet's limit
+is therefore 0.05 V/us, the rate of `make slew`. The first cut of the
+bench put the fall 14 us after its pH step and read 2.6 to 3.0 mV at
+ff_3v6_85C, rising as the fall slowed, while the DC shift of IOUT from
+3.6 V down to the trip is only 0.38 mV: the bench was reading the tail of
+the step's settling, and the fall now starts 44 us after the step.
 
 ## Runs
 `signoff run runs/order.toml` at ss_3v0_m20C and ff_3v6_85C; scratch

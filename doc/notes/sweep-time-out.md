@@ -20,3 +20,14 @@ that they start at once, and get 60 and 45 minutes.
 ## Runs
 `.ci/run` on a clean clone; times from the run folders' deck and log
 files.
+
+## Looser tolerances (tried, not kept)
+The sweep holds up CI for about 30 minutes, 49179 time points over
+165 us under trap, reltol 1e-5 and trtol 1. Three looser settings of the
+same deck at tt_3v3_27C (scratch copies of the CI run folder of the
+revision with the routed sequencer, run with ngspice outside signoff) each
+stopped 5.03 to 5.08 us in, at the first clock edges after the PD
+release, on a time step too small at the nitride sensor's MOSFET of
+`benches/isfet.sp`: trap with reltol 1e-4 and trtol 1, with reltol 1e-5
+and trtol 7, and with reltol 1e-4 and trtol 7. The whole-circuit decks
+keep reltol 1e-5 and trtol 1, and CI its 44 minutes.
