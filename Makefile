@@ -110,7 +110,7 @@ order: netlists layout
 	@mkdir -p build
 	@set -o pipefail; signoff run runs/order.toml | tee build/order.txt
 
-# a quarter of an hour of ngspice at each of the same two corners
+# about half an hour of ngspice at each of the same two corners (31 minutes for both)
 slew: netlists layout
 	@mkdir -p build
 	@set -o pipefail; signoff run runs/slew.toml | tee build/slew.txt

@@ -20,8 +20,9 @@ per microsecond.
 2 Benches
 =========
 
-The table gives the time of each bench in the last clean-clone CI run of
-this revision (``.ci/run``, 8 cores, nothing else running), for ``signoff
+The table gives the time of each bench in the last clean-clone CI run
+with nothing else running (``.ci/run``, 8 cores, on an earlier revision
+whose CI benches, cells and layout this one keeps unchanged), for ``signoff
 run signoff/amiph.toml`` and ``signoff run signoff/core.toml``. The report
 gives no CPU time per run, so each figure is the wall time of its runs,
 from the times of their deck and log files. Every ngspice run has one
@@ -105,4 +106,8 @@ plots from the sign-off runs. On this machine ``.ci/run`` on a clean clone
 took 2622 s (44 minutes) of wall time with nothing else running, over the
 30-minute aim, because the sweep alone takes 30 minutes. On a two-core
 machine the 11400 s of bench time come to about 95 minutes, inside the
-120-minute limit; that was not run.
+120-minute limit; that was not run. The clean-clone run of this revision
+took 3676 s (61 minutes) and passed, but it shared the machine with
+``make slew`` for its first 33 minutes (two ngspice runs of half an hour),
+so its time is not the CI time alone; the sign-off run of
+``signoff/amiph.toml`` took 3400 s of it.

@@ -189,7 +189,7 @@ that run. A case whose run is not built yet says so.
        the edge alone couples 1.6 mV with VDDA still in range, so it is
        listed in ``signoff/pending``. The ``slew`` bench (``make slew``)
        holds 1 mV at both corners for falls of 0.05 V/us, the limit that
-       the datasheet states. ``tests/seq.tcl``
+       the datasheet states (0.60 and 0.71 mV). ``tests/seq.tcl``
        (Icarus, RTL and netlist) drops bias_ok in SETTLE and READY with the
        clock stopped and passes, and fails on the planted copy without the
        clear.
@@ -203,8 +203,8 @@ that run. A case whose run is not built yet says so.
      - CI time
      - One sweep, in the sign-off run, with the plot made from its log;
        operating points without the transient fallback.
-     - ``doc/cpu_time.rst``: 44 minutes on 8 cores, over the 30-minute
-       aim. The sweep alone takes 30 minutes with the routed sequencer, and
+     - ``doc/cpu_time.rst``: 44 minutes on 8 cores with nothing else
+       running, over the 30-minute aim. The sweep alone takes 30 minutes with the routed sequencer, and
        looser tolerances stop on a time step at the first clock edges
        (``doc/notes/sweep-time-out.md``); before the routed sequencer the
        same CI took 28 minutes.
@@ -233,7 +233,8 @@ that run. A case whose run is not built yet says so.
        stays high (1.08 V at least at ss_3v0_m20C), and IOUT moves by 3.5
        mV (ss_3v0_m20C) and 3.2 mV (ff, 85 C) at 1.2 V/us. The ``slew``
        bench (``make slew``) holds 1 mV at both corners for falls of
-       0.05 V/us, which the datasheet states; at 0.1 V/us it reads 0.96 mV
+       0.05 V/us, which the datasheet states (0.60 mV at ss_3v0_m20C and
+       0.71 mV at ff, 3.6 V, 85 C); at 0.1 V/us it reads 0.96 mV
        at ss_3v0_m20C and 1.02 mV at ff, 3.6 V, 85 C.
    * - R3-8
      - No bench exercises the asynchronous READY clear.

@@ -155,6 +155,16 @@ by ``signoff sim runs/slew.toml slew`` at each corner.
      - Fall to READY low (us)
      - VDDA at READY low (V)
      - Excursion while READY is high (mV)
+   * - 0.05
+     - ss_3v0_m20C
+     - 10.67
+     - 2.47
+     - 0.60
+   * - 0.05
+     - ff_3v6_85C
+     - 25.39
+     - 2.33
+     - 0.71
    * - 0.1
      - ss_3v0_m20C
      - 5.51
@@ -177,7 +187,9 @@ by ``signoff sim runs/slew.toml slew`` at each corner.
      - 2.35
 
 IOUT holds 1 mV while READY is high at both corners for falls of at most
-0.05 V/us, which the datasheet states. At 0.1 V/us the fast hot corner
+0.05 V/us, which the datasheet states: 0.60 mV at ss_3v0_m20C and 0.71
+mV at ff_3v6_85C in the run of ``make slew`` on this revision (SIGNOFF
+PASS, 31 minutes for both corners). At 0.1 V/us the fast hot corner
 misses by 0.02 mV. The excursion grows with the slew from a floor of
 about 0.3 to 0.4 mV, which is the DC shift of IOUT between the top of
 the range and the trip (0.38 mV at ff_3v6_85C from 3.6 to 2.32 V and

@@ -90,7 +90,8 @@ order`, one slow VDDA fall by `make slew`, and the crossing corners by
 `doc/crossings.rst`. With the clock stopped in READY, a dip clears READY
 within half a microsecond and READY returns only after a whole new
 sequence. IOUT holds 1 mV while READY is high only for VDDA falls of at
-most 0.05 V/us, which the datasheet states.
+most 0.05 V/us, which the datasheet states (0.60 and 0.71 mV at the
+slow cold and fast hot corners, schematic with the core extracted).
 
 Rows not met, each with its best figure and its recorded attempts, are
 listed in `signoff/pending`, which CI prints.
@@ -105,8 +106,10 @@ make test   # the whole of CI: own tests, rule checks, signoff run on both confi
 ```
 
 `.ci/run` installs what it uses (Debian's gnuplot-nox, tcl and patch) and
-runs both. A clean-clone run took 44 minutes on 8 cores, over the
-30-minute aim, because the typical sweep alone takes 30 minutes
+runs both. A clean-clone run with nothing else running took 44 minutes
+on 8 cores, over the 30-minute aim, because the typical sweep alone takes
+30 minutes; the clean-clone run of this revision took 61 minutes because
+`make slew` shared the machine with it for half an hour
 (`doc/cpu_time.rst`).
 
 ## 3 Tools

@@ -93,6 +93,9 @@ bench put the fall 14 us after its pH step and read 2.6 to 3.0 mV at
 ff_3v6_85C, rising as the fall slowed, while the DC shift of IOUT from
 3.6 V down to the trip is only 0.38 mV: the bench was reading the tail of
 the step's settling, and the fall now starts 44 us after the step.
+At 0.05 V/us (`make slew` on this revision, SIGNOFF PASS) it reads 0.60
+mV at ss_3v0_m20C and 0.71 mV at ff_3v6_85C, READY falling 10.7 and
+25.4 us into the fall at 2.47 and 2.33 V.
 
 ## Runs
 `signoff run runs/order.toml` at ss_3v0_m20C and ff_3v6_85C; scratch
