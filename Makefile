@@ -118,12 +118,16 @@ slew: netlists layout
 # ----------------------------------------------------------------------------
 # CI
 # ----------------------------------------------------------------------------
-.PHONY: test check rules signoff
-test: netlists layout check rules signoff plots datasheet
+.PHONY: test check rules signoff devices
+test: netlists layout check rules signoff devices plots datasheet
 
 check: netlists
 	tclsh tests/run.tcl
 	tclsh tests/rules.tcl
+
+# every leaf netlist and the core as extracted by the sign-off run
+devices: netlists
+	tclsh scripts/device_range.tcl $(NETLISTS) build/signoff/amiph/netlists/core.spice
 
 rules: layout
 	tclsh scripts/rules.tcl build/layout/core.gds core

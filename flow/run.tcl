@@ -101,7 +101,10 @@ if {$drc ne ""} { drt::check_drc -output_file $drc }
 
 proc flow_run {root folder} {
     global flow_session
-    set home    [expr {[info exists ::env(FLOW_HOME)] ? $::env(FLOW_HOME) : "/opt/orfs/flow"}]
+    # the stock flow reads its platform files through FLOW_HOME, so the
+    # fallback must reach it too
+    if {![info exists ::env(FLOW_HOME)]} { set ::env(FLOW_HOME) /opt/orfs/flow }
+    set home    $::env(FLOW_HOME)
     set results [file join $folder results ihp-sg13g2 seq base]
     set libs    [file join $home platforms ihp-sg13g2 lib]
 

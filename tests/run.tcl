@@ -290,6 +290,7 @@ source tests/seq.tcl
 source tests/model.tcl
 source [file join [file dirname [info script]] flow.tcl]
 source tests/logic.tcl
+source tests/devices.tcl
 
 # ----------------------------------------------------------------------------
 # Datasheet figures
