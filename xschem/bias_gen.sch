@@ -50,13 +50,13 @@ C {lab_pin.sym} 1300 -340 0 0 {name=l16 lab=VNB}
 C {lab_pin.sym} 1340 -310 0 1 {name=l17 lab=E2}
 C {lab_pin.sym} 1340 -340 0 1 {name=l18 lab=VSS}
 T {core mirror} 1260 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1650 -340 0 0 {name=ME1 l=0.5u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1650 -340 0 0 {name=ME1 l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1670 -370 0 1 {name=l19 lab=E1}
 C {lab_pin.sym} 1630 -340 0 0 {name=l20 lab=EN}
 C {lab_pin.sym} 1670 -310 0 1 {name=l21 lab=VSS}
 C {lab_pin.sym} 1670 -340 0 1 {name=l22 lab=VSS}
 T {enable, low Vds} 1590 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -80 0 0 {name=ME2 l=0.5u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -80 0 0 {name=ME2 l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -110 0 1 {name=l23 lab=E2}
 C {lab_pin.sym} -20 -80 0 0 {name=l24 lab=EN}
 C {lab_pin.sym} 20 -50 0 1 {name=l25 lab=VSS}
@@ -69,18 +69,18 @@ C {lab_pin.sym} 350 -50 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} 350 -80 0 1 {name=l30 lab=VSS}
 T {off clamp} 270 -30 0 0 0.2 0.2 {}
 T {start-up} -100 80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 180 0 0 {name=MS1 l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 180 0 0 {name=MS1A l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 150 0 1 {name=l31 lab=SU}
 C {lab_pin.sym} -20 180 0 0 {name=l32 lab=EN}
-C {lab_pin.sym} 20 210 0 1 {name=l33 lab=VDDA}
+C {lab_pin.sym} 20 210 0 1 {name=l33 lab=PULLUP_HIGH}
 C {lab_pin.sym} 20 180 0 1 {name=l34 lab=VSS}
-T {weak pull-up, EN gated} -60 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 330 180 0 0 {name=MS5 l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {weak pull-up, upper gate} -60 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 330 180 0 0 {name=MS5A l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 350 150 0 1 {name=l35 lab=SD}
 C {lab_pin.sym} 310 180 0 0 {name=l36 lab=EN}
-C {lab_pin.sym} 350 210 0 1 {name=l37 lab=SU}
+C {lab_pin.sym} 350 210 0 1 {name=l37 lab=PULLUP_LOW}
 C {lab_pin.sym} 350 180 0 1 {name=l38 lab=VSS}
-T {weak pull-up, EN gated} 270 230 0 0 0.2 0.2 {}
+T {weak pull-up, upper gate} 270 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 660 180 0 0 {name=MS2 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 150 0 1 {name=l39 lab=SD}
 C {lab_pin.sym} 640 180 0 0 {name=l40 lab=VNB}
@@ -106,12 +106,12 @@ C {lab_pin.sym} -20 440 0 0 {name=l52 lab=VPB}
 C {lab_pin.sym} 20 470 0 1 {name=l53 lab=Y}
 C {lab_pin.sym} 20 440 0 1 {name=l54 lab=VDDA}
 T {PTAT feed} -60 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 330 440 0 0 {name=MA l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 330 440 0 0 {name=MA l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 350 410 0 1 {name=l55 lab=Y}
 C {lab_pin.sym} 310 440 0 0 {name=l56 lab=X}
 C {lab_pin.sym} 350 470 0 1 {name=l57 lab=VSS}
 C {lab_pin.sym} 350 440 0 1 {name=l58 lab=VSS}
-T {CTAT Vgs} 270 490 0 0 0.2 0.2 {}
+T {CTAT Vgs, 10 um fingers} 270 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 660 440 0 0 {name=MB l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 410 0 1 {name=l59 lab=VPF}
 C {lab_pin.sym} 640 440 0 0 {name=l60 lab=Y}
@@ -148,18 +148,18 @@ C {lab_pin.sym} -20 960 0 0 {name=l78 lab=VPF}
 C {lab_pin.sym} 20 990 0 1 {name=l79 lab=VN2}
 C {lab_pin.sym} 20 960 0 1 {name=l80 lab=VDDA}
 T {13.75 uA, one Is2 unit of current} -60 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 330 960 0 0 {name=MM1 l=3u w=100u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 330 960 0 0 {name=MM1 l=3u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 350 930 0 1 {name=l81 lab=VN2}
 C {lab_pin.sym} 310 960 0 0 {name=l82 lab=VN2C}
 C {lab_pin.sym} 350 990 0 1 {name=l83 lab=M2}
 C {lab_pin.sym} 350 960 0 1 {name=l84 lab=VSS}
-T {one sink_is2 cascode unit} 270 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 660 960 0 0 {name=MM2 l=19u w=112.5u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {sink_is2 cascode unit, 10 um fingers} 270 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 960 0 0 {name=MM2A l=9.5u w=112.5u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 930 0 1 {name=l85 lab=M2}
 C {lab_pin.sym} 640 960 0 0 {name=l86 lab=VN2}
-C {lab_pin.sym} 680 990 0 1 {name=l87 lab=VSS}
+C {lab_pin.sym} 680 990 0 1 {name=l87 lab=MAIN_MID}
 C {lab_pin.sym} 680 960 0 1 {name=l88 lab=VSS}
-T {one sink_is2 main unit} 600 1010 0 0 0.2 0.2 {}
+T {sink_is2 main unit, upper gate} 600 1010 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 990 960 0 0 {name=MC3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1010 930 0 1 {name=l89 lab=VN2}
 C {lab_pin.sym} 970 960 0 0 {name=l90 lab=ENB}
@@ -265,24 +265,24 @@ C {lab_pin.sym} 1340 2030 0 1 {name=l163 lab=VSS}
 C {lab_pin.sym} 1340 2000 0 1 {name=l164 lab=VSS}
 T {10 uA, vi_conv} 1260 2050 0 0 0.2 0.2 {}
 T {bias ok detect} -100 2160 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2260 0 0 {name=MP8 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2260 0 0 {name=MP8 l=4u w=3.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2230 0 1 {name=l165 lab=VDDA}
 C {lab_pin.sym} -20 2260 0 0 {name=l166 lab=VPF}
 C {lab_pin.sym} 20 2290 0 1 {name=l167 lab=K1}
 C {lab_pin.sym} 20 2260 0 1 {name=l168 lab=VDDA}
-T {1.25 uA reference} -60 2310 0 0 0.2 0.2 {}
+T {1.03 uA, 0.9 of the detector share} -60 2310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 330 2260 0 0 {name=MK1 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 350 2230 0 1 {name=l169 lab=K2}
 C {lab_pin.sym} 310 2260 0 0 {name=l170 lab=EN}
 C {lab_pin.sym} 350 2290 0 1 {name=l171 lab=K1}
 C {lab_pin.sym} 350 2260 0 1 {name=l172 lab=VSS}
 T {limits K2 swing} 270 2310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 660 2260 0 0 {name=MK2 l=10u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 2230 0 1 {name=l173 lab=K2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 2260 0 0 {name=MK2A l=9.5u w=9.375u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 2230 0 1 {name=l173 lab=DETECT_DRAIN}
 C {lab_pin.sym} 640 2260 0 0 {name=l174 lab=VN2}
-C {lab_pin.sym} 680 2290 0 1 {name=l175 lab=VSS}
+C {lab_pin.sym} 680 2290 0 1 {name=l175 lab=DETECT_MID}
 C {lab_pin.sym} 680 2260 0 1 {name=l176 lab=VSS}
-T {trips near final VN2} 600 2310 0 0 0.2 0.2 {}
+T {one finger of an Is2 unit, upper gate} 600 2310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 990 2260 0 0 {name=MK3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1010 2230 0 1 {name=l177 lab=K2}
 C {lab_pin.sym} 970 2260 0 0 {name=l178 lab=ENB}
@@ -412,5 +412,35 @@ C {lab_pin.sym} 2290 960 0 0 {name=l306 lab=K2}
 C {lab_pin.sym} 2330 990 0 1 {name=l307 lab=VN2}
 C {lab_pin.sym} 2330 960 0 1 {name=l308 lab=VSS}
 T {off once bias ok trips} 2250 1010 0 0 0.2 0.2 {}
-T {The boost doubles the charge current of the heavy VN2 line until K2 falls near its final value,
+T {The boost doubles the charge current of the heavy VN2 line until K2 falls, at 90 % of a unit's current,
 so the master leg carries one unit of current and start-up stays within 5 us.} 1920 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2640 180 0 0 {name=MS1B l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2660 150 0 1 {name=l401 lab=PULLUP_HIGH}
+C {lab_pin.sym} 2620 180 0 0 {name=l402 lab=EN}
+C {lab_pin.sym} 2660 210 0 1 {name=l403 lab=VDDA}
+C {lab_pin.sym} 2660 180 0 1 {name=l404 lab=VSS}
+T {weak pull-up, lower gate} 2580 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2970 180 0 0 {name=MS5B l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2990 150 0 1 {name=l405 lab=PULLUP_LOW}
+C {lab_pin.sym} 2950 180 0 0 {name=l406 lab=EN}
+C {lab_pin.sym} 2990 210 0 1 {name=l407 lab=SU}
+C {lab_pin.sym} 2990 180 0 1 {name=l408 lab=VSS}
+T {weak pull-up, lower gate} 2910 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2640 960 0 0 {name=MM2B l=9.5u w=112.5u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2660 930 0 1 {name=l409 lab=MAIN_MID}
+C {lab_pin.sym} 2620 960 0 0 {name=l410 lab=VN2}
+C {lab_pin.sym} 2660 990 0 1 {name=l411 lab=VSS}
+C {lab_pin.sym} 2660 960 0 1 {name=l412 lab=VSS}
+T {sink_is2 main unit, lower gate} 2580 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2640 2260 0 0 {name=MK2B l=9.5u w=9.375u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2660 2230 0 1 {name=l413 lab=DETECT_MID}
+C {lab_pin.sym} 2620 2260 0 0 {name=l414 lab=VN2}
+C {lab_pin.sym} 2660 2290 0 1 {name=l415 lab=VSS}
+C {lab_pin.sym} 2660 2260 0 1 {name=l416 lab=VSS}
+T {one finger of an Is2 unit, lower gate} 2580 2310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2970 2260 0 0 {name=MK8 l=3u w=8.333u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2990 2230 0 1 {name=l417 lab=K2}
+C {lab_pin.sym} 2950 2260 0 0 {name=l418 lab=VN2C}
+C {lab_pin.sym} 2990 2290 0 1 {name=l419 lab=DETECT_DRAIN}
+C {lab_pin.sym} 2990 2260 0 1 {name=l420 lab=VSS}
+T {a twelfth of the unit cascode} 2910 2310 0 0 0.2 0.2 {}

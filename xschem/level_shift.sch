@@ -43,46 +43,46 @@ C {lab_pin.sym} -320 90 0 0 {name=l18 lab=B3}
 C {lab_pin.sym} -280 120 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} -280 90 0 1 {name=l20 lab=VSS}
 T {bleed stack} -260 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 60 90 0 0 {name=MPU1 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 90 0 0 {name=MPU1A l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 60 0 1 {name=l21 lab=VDDL}
 C {lab_pin.sym} 40 90 0 0 {name=l22 lab=VSS}
-C {lab_pin.sym} 80 120 0 1 {name=l23 lab=U1}
+C {lab_pin.sym} 80 120 0 1 {name=l23 lab=HALF1}
 C {lab_pin.sym} 80 90 0 1 {name=l24 lab=VDDL}
 T {weak pull-up} 100 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 90 0 0 {name=MPU2 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 90 0 0 {name=MPU2A l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 60 0 1 {name=l25 lab=U1}
 C {lab_pin.sym} 400 90 0 0 {name=l26 lab=VSS}
-C {lab_pin.sym} 440 120 0 1 {name=l27 lab=U2}
+C {lab_pin.sym} 440 120 0 1 {name=l27 lab=HALF2}
 C {lab_pin.sym} 440 90 0 1 {name=l28 lab=VDDL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 90 0 0 {name=MPU3 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 90 0 0 {name=MPU3A l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 60 0 1 {name=l29 lab=U2}
 C {lab_pin.sym} 760 90 0 0 {name=l30 lab=VSS}
-C {lab_pin.sym} 800 120 0 1 {name=l31 lab=U3}
+C {lab_pin.sym} 800 120 0 1 {name=l31 lab=HALF3}
 C {lab_pin.sym} 800 90 0 1 {name=l32 lab=VDDL}
-C {sg13g2_pr/sg13_hv_pmos.sym} -300 290 0 0 {name=MPU4 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 290 0 0 {name=MPU4A l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 260 0 1 {name=l33 lab=U3}
 C {lab_pin.sym} -320 290 0 0 {name=l34 lab=VSS}
-C {lab_pin.sym} -280 320 0 1 {name=l35 lab=U4}
+C {lab_pin.sym} -280 320 0 1 {name=l35 lab=HALF4}
 C {lab_pin.sym} -280 290 0 1 {name=l36 lab=VDDL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 60 290 0 0 {name=MPU5 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 290 0 0 {name=MPU5A l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 260 0 1 {name=l37 lab=U4}
 C {lab_pin.sym} 40 290 0 0 {name=l38 lab=VSS}
-C {lab_pin.sym} 80 320 0 1 {name=l39 lab=U5}
+C {lab_pin.sym} 80 320 0 1 {name=l39 lab=HALF5}
 C {lab_pin.sym} 80 290 0 1 {name=l40 lab=VDDL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 290 0 0 {name=MPU6 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 290 0 0 {name=MPU6A l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 260 0 1 {name=l41 lab=U5}
 C {lab_pin.sym} 400 290 0 0 {name=l42 lab=VSS}
-C {lab_pin.sym} 440 320 0 1 {name=l43 lab=U6}
+C {lab_pin.sym} 440 320 0 1 {name=l43 lab=HALF6}
 C {lab_pin.sym} 440 290 0 1 {name=l44 lab=VDDL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 290 0 0 {name=MPU7 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 290 0 0 {name=MPU7A l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 260 0 1 {name=l45 lab=U6}
 C {lab_pin.sym} 760 290 0 0 {name=l46 lab=VSS}
-C {lab_pin.sym} 800 320 0 1 {name=l47 lab=U7}
+C {lab_pin.sym} 800 320 0 1 {name=l47 lab=HALF7}
 C {lab_pin.sym} 800 290 0 1 {name=l48 lab=VDDL}
-C {sg13g2_pr/sg13_hv_pmos.sym} -300 490 0 0 {name=MPU8 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 490 0 0 {name=MPU8A l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 460 0 1 {name=l49 lab=U7}
 C {lab_pin.sym} -320 490 0 0 {name=l50 lab=VSS}
-C {lab_pin.sym} -280 520 0 1 {name=l51 lab=X}
+C {lab_pin.sym} -280 520 0 1 {name=l51 lab=HALF8}
 C {lab_pin.sym} -280 490 0 1 {name=l52 lab=VDDL}
 C {sg13g2_pr/sg13_hv_nmos.sym} 60 490 0 0 {name=MIN l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 460 0 1 {name=l53 lab=X}
@@ -124,3 +124,44 @@ C {sg13g2_pr/cap_cmim.sym} 780 690 0 0 {name=CHOLD model=cap_cmim w=7e-6 l=7e-6 
 C {lab_pin.sym} 780 660 0 1 {name=l77 lab=VDDL}
 C {lab_pin.sym} 780 720 0 1 {name=l78 lab=X}
 T {holds X at VDDL on a supply ramp, 73 fF} 820 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 90 0 0 {name=MPU1B l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1160 60 0 1 {name=l401 lab=HALF1}
+C {lab_pin.sym} 1120 90 0 0 {name=l402 lab=VSS}
+C {lab_pin.sym} 1160 120 0 1 {name=l403 lab=U1}
+C {lab_pin.sym} 1160 90 0 1 {name=l404 lab=VDDL}
+T {weak pull-up, 0.3/20 as two gates} 1080 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 90 0 0 {name=MPU2B l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 60 0 1 {name=l405 lab=HALF2}
+C {lab_pin.sym} 1480 90 0 0 {name=l406 lab=VSS}
+C {lab_pin.sym} 1520 120 0 1 {name=l407 lab=U2}
+C {lab_pin.sym} 1520 90 0 1 {name=l408 lab=VDDL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1860 90 0 0 {name=MPU3B l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1880 60 0 1 {name=l409 lab=HALF3}
+C {lab_pin.sym} 1840 90 0 0 {name=l410 lab=VSS}
+C {lab_pin.sym} 1880 120 0 1 {name=l411 lab=U3}
+C {lab_pin.sym} 1880 90 0 1 {name=l412 lab=VDDL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2220 90 0 0 {name=MPU4B l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2240 60 0 1 {name=l413 lab=HALF4}
+C {lab_pin.sym} 2200 90 0 0 {name=l414 lab=VSS}
+C {lab_pin.sym} 2240 120 0 1 {name=l415 lab=U4}
+C {lab_pin.sym} 2240 90 0 1 {name=l416 lab=VDDL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 290 0 0 {name=MPU5B l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1160 260 0 1 {name=l417 lab=HALF5}
+C {lab_pin.sym} 1120 290 0 0 {name=l418 lab=VSS}
+C {lab_pin.sym} 1160 320 0 1 {name=l419 lab=U5}
+C {lab_pin.sym} 1160 290 0 1 {name=l420 lab=VDDL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 290 0 0 {name=MPU6B l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 260 0 1 {name=l421 lab=HALF6}
+C {lab_pin.sym} 1480 290 0 0 {name=l422 lab=VSS}
+C {lab_pin.sym} 1520 320 0 1 {name=l423 lab=U6}
+C {lab_pin.sym} 1520 290 0 1 {name=l424 lab=VDDL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1860 290 0 0 {name=MPU7B l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1880 260 0 1 {name=l425 lab=HALF7}
+C {lab_pin.sym} 1840 290 0 0 {name=l426 lab=VSS}
+C {lab_pin.sym} 1880 320 0 1 {name=l427 lab=U7}
+C {lab_pin.sym} 1880 290 0 1 {name=l428 lab=VDDL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2220 290 0 0 {name=MPU8B l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2240 260 0 1 {name=l429 lab=HALF8}
+C {lab_pin.sym} 2200 290 0 0 {name=l430 lab=VSS}
+C {lab_pin.sym} 2240 320 0 1 {name=l431 lab=X}
+C {lab_pin.sym} 2240 290 0 1 {name=l432 lab=VDDL}

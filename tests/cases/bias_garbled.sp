@@ -1,0 +1,37 @@
+* ============================================================================
+* bias_garbled.sp    bias stand-in cut off inside the core
+* ============================================================================
+* bias_settles.sp cut off inside the core subcircuit: a source without
+* its value and no .ends.
+.subckt bias_gen VDDA VSS EN ENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4 IBVI BIAS_OKB
+* fast share of the level, 0.5 us
+Efast  fast_drive VSS EN VSS {1.0/(vdd-0.7)}
+Rfast  fast_drive fast 1k
+Cfast  fast VSS 500p
+* slow share of the level, 1 ms
+Eslow  slow_drive VSS EN VSS {0.0/(vdd-0.7)}
+Rslow  slow_drive slow 1meg
+Cslow  slow VSS 1n
+Blevel VN2 VSS v = v(fast) + v(slow)
+* supply and outputs
+Gdd    VDDA VSS VN2 VSS 60u
+Gf1    IBF1 VSS VN2 VSS 5u
+Gf2    IBF2 VSS VN2 VSS 5u
+Gf3    IBF3 VSS VN2 VSS 5u
+Gf4    IBF4 VSS VN2 VSS 5u
+Gvi    IBVI VSS VN2 VSS 10u
+* bias_ok at a level of 0.9
+Sok    BIAS_OKB VSS VN2 VSS okswitch
+.model okswitch sw vt=0.9 vh=0 ron=1k roff=1e12
+Rp1    VP1  VSS 1meg
+Rp1c   VP1C VSS 1meg
+Rn2c   VN2C VSS 1meg
+.ends bias_gen
+
+.subckt core VDDA VSS EN ENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4
++ NIT_D NIT_FB NIT_S OXI_D OXI_FB OXI_S VN VN_FB VO VO_FB
+Xnit   VN2 NIT_S VSS channel
+Xoxi   VN2 OXI_S VSS channel
+Vf1    IBF1 VSS 1
+Vf2    IBF2 VSS 1
+Vf3    IBF3 VSS

@@ -1,0 +1,60 @@
+* ============================================================================
+* bias_settles.sp    bias and core stand-in settling in one time constant
+* ============================================================================
+* Every current is a level times its end value. The level follows EN
+* (mid-edge at 205 ns) through 0.5 us, so it enters its 1 % band at
+* 0.5 us * ln(100) = 2.302585 us after EN, and bias_ok falls at a level
+* of 0.9. End values: Rset drop 0.4 V (Is1 20 uA through 4 x 5 kOhm), Is2
+* less Is1 35 uA, 5 uA per follower, 10 uA to vi_conv, 60 uA from VDDA.
+.subckt bias_gen VDDA VSS EN ENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4 IBVI BIAS_OKB
+* fast share of the level, 0.5 us
+Efast  fast_drive VSS EN VSS {1.0/(vdd-0.7)}
+Rfast  fast_drive fast 1k
+Cfast  fast VSS 500p
+* slow share of the level, 1 ms
+Eslow  slow_drive VSS EN VSS {0.0/(vdd-0.7)}
+Rslow  slow_drive slow 1meg
+Cslow  slow VSS 1n
+Blevel VN2 VSS v = v(fast) + v(slow)
+* supply and outputs
+Gdd    VDDA VSS VN2 VSS 60u
+Gf1    IBF1 VSS VN2 VSS 5u
+Gf2    IBF2 VSS VN2 VSS 5u
+Gf3    IBF3 VSS VN2 VSS 5u
+Gf4    IBF4 VSS VN2 VSS 5u
+Gvi    IBVI VSS VN2 VSS 10u
+* bias_ok at a level of 0.9
+Sok    BIAS_OKB VSS VN2 VSS okswitch
+.model okswitch sw vt=0.9 vh=0 ron=1k roff=1e12
+Rp1    VP1  VSS 1meg
+Rp1c   VP1C VSS 1meg
+Rn2c   VN2C VSS 1meg
+.ends bias_gen
+
+.subckt core VDDA VSS EN ENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4
++ NIT_D NIT_FB NIT_S OXI_D OXI_FB OXI_S VN VN_FB VO VO_FB
+Xnit   VN2 NIT_S VSS channel
+Xoxi   VN2 OXI_S VSS channel
+Vf1    IBF1 VSS 1
+Vf2    IBF2 VSS 1
+Vf3    IBF3 VSS 1
+Vf4    IBF4 VSS 1
+Rnd    NIT_D VSS 1meg
+Rod    OXI_D VSS 1meg
+Rvn    VN    VSS 1meg
+Rvo    VO    VSS 1meg
+.ends core
+
+.subckt channel VN2 S VSS
+* Rset drop, and Is2 less Is1 out of the source
+Ea     a S VN2 VSS 0.4
+Gnet   S VSS VN2 VSS 35u
+.ends channel
+
+* kit devices of the bench: the PMOS as 10 kOhm, rppd as 5 kOhm
+.subckt sg13_hv_pmos d g s b w=1u l=1u ng=1 m=1
+R1     d s 10k
+.ends sg13_hv_pmos
+.subckt rppd 1 2 bn w=1u l=1u
+R1     1 2 5k
+.ends rppd
