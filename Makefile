@@ -100,7 +100,7 @@ datasheet:
 # ----------------------------------------------------------------------------
 # Runs outside CI, recorded in doc/
 # ----------------------------------------------------------------------------
-.PHONY: crossings order slew
+.PHONY: crossings order slew clock
 crossings: netlists layout
 	@mkdir -p build
 	@set -o pipefail; signoff run runs/crossings.toml | tee build/crossings.txt
@@ -114,6 +114,11 @@ order: netlists layout
 slew: netlists layout
 	@mkdir -p build
 	@set -o pipefail; signoff run runs/slew.toml | tee build/slew.txt
+
+# top at both ends of the CLK range at ss_3v0_85C, about 20 minutes each
+clock: netlists layout
+	@mkdir -p build
+	@set -o pipefail; signoff run runs/clock.toml | tee build/clock.txt
 
 # ----------------------------------------------------------------------------
 # CI

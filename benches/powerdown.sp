@@ -1,4 +1,4 @@
-* powerdown: amiph held in power-down from reset, supply currents
+* powerdown: amiph enters power-down from READY, supply currents after entry
 .include spice/amiph.sp
 .include benches/isfet.sp
 
@@ -8,14 +8,22 @@
 Vdda    vdda  0 PWL(0 0 2u {vdd})
 Vddd    vddd  0 PWL(0 0 2u {vddd})
 
-* PD high throughout, reset pulse at the start, clock stopped
-Vpd     pd_s  0 PWL(0 0 2u {vddd})
+* PD released at 5 us; the clock runs until READY rises and then stops
+Vpd0    pd_w  0 PWL(0 0 2u {vddd} 5u {vddd} 5.005u 0)
 Vrst    rst_s 0 PWL(0 0 3u 0 3.005u {vddd})
-Vclk    clk_s 0 0
-Rpd     pd_s  pd  1k
+Vclk    clk_r 0 PULSE(0 {vddd} 0.5u 5n 5n 495n 1u)
+Bclk    clk_s 0 V = V(clk_r) * (V(ready) < 0.5*{vddd} ? 1 : 0) * (V(timer) < 0.01 ? 1 : 0)
 Rrst    rst_s rst 1k
 Rclk    clk_s clk 1k
 Cready  ready 0 1p
+
+* PD entry 10 us after READY: the timer ramps at 1 V/us while READY is
+* high and holds its charge once PD has cleared READY; PD rises over 5 ns
+Btimer  0 timer I = (V(ready) > 0.5*{vddd} ? 1m : 0)
+Ctimer  timer 0 1n
+Rtimer  timer 0 1T
+Bpd     pd_s  0 V = V(pd_w) + {vddd} * min(max((V(timer) - 10) / 5m, 0), 1)
+Rpd     pd_s  pd  1k
 
 * sensors at pH 7, virtual ground live
 Vph     ph 0 7
@@ -31,21 +39,37 @@ Xdut    vdda vddd 0 nit_d nit_s oxi_d oxi_s iout clk rst pd ready amiph
 * the project's gear settings (doc/notes/seq-transient-nan.md), so the
 * whole-circuit transients integrate with trap and a tighter tolerance.
 .option method=trap reltol=1e-5 trtol=1
-.tran 50n 40u uic
+.tran 50n 110u uic
 .control
 run
-meas tran ia avg i(vdda) from=30u to=40u
-meas tran id avg i(vddd) from=30u to=40u
-meas tran io avg i(viout) from=30u to=40u
-let pd_total = -(ia + id) * 1e9
-let ia_na = -ia * 1e9
-let id_na = -id * 1e9
+
+* READY and the entry
+meas tran t_ready when v(ready) = 0.6 rise=1
+meas tran t_entry when v(pd) = 0.6 rise=1 td=6u
+let entry_after_ready = (t_entry - t_ready) * 1e6
+echo "entry_after_ready_us = $&entry_after_ready"
+
+* both supplies in 10 us windows after the entry
+let pd_total = 0
+foreach start 0 10 20 30 40
+  let from = t_entry + $start * 1e-6
+  let to = from + 10e-6
+  meas tran ia avg i(vdda) from=$&from to=$&to
+  meas tran id avg i(vddd) from=$&from to=$&to
+  let window = -(ia + id) * 1e9
+  echo "pd_${start}us_na = $&window"
+  let pd_total = window
+  let ia_na = -ia * 1e9
+  let id_na = -id * 1e9
+end
+let last_from = t_entry + 40e-6
+meas tran io avg i(viout) from=$&last_from to=$&to
 let io_na = io * 1e9
 echo "pd_na = $&pd_total"
 echo "ipd_vdda_na = $&ia_na"
 echo "ipd_vddd_na = $&id_na"
 echo "iout_pd_na = $&io_na"
-meas tran ready_max max v(ready) from=2u to=40u
+meas tran ready_max max v(ready) from=$&t_entry to=$&to
 echo "ready_pd_v = $&ready_max"
 
 * largest HV gate voltage on the enable lines

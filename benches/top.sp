@@ -8,10 +8,11 @@
 Vdda    vdda  0 PWL(0 0 2u {vdd})
 Vddd    vddd  0 PWL(0 0 2u {vddd})
 
-* logic inputs through 1 kOhm, 5 ns edges; the clock stops once READY is high
+* logic inputs through 1 kOhm, 5 ns edges; the clock, of period clk_period
+* (benches/clock.inc in CI), stops once READY is high
 Vpd     pd_s  0 PWL(0 0 2u {vddd} 5u {vddd} 5.005u 0)
 Vrst    rst_s 0 PWL(0 0 3u 0 3.005u {vddd})
-Vclk    clk_r 0 PULSE(0 {vddd} 0.5u 5n 5n 495n 1u)
+Vclk    clk_r 0 PULSE(0 {vddd} {clk_period/2} 5n 5n {clk_period/2-5n} {clk_period})
 Bclk    clk_s 0 V = V(clk_r) * (V(ready) < 0.5*{vddd} ? 1 : 0)
 Rpd     pd_s  pd  1k
 Rrst    rst_s rst 1k

@@ -48,7 +48,7 @@ proc run_bench {name deck standin {mode replace}} {
     set run [file join $run_folder run.sp]
     set out [open $run w]
     regexp {^[^\n]*\n} $text title
-    puts $out "${title}.temp 27\n.param vdd=3.3\n.param vddd=1.2\n[string range $text [string length $title] end]"
+    puts $out "${title}.temp 27\n.param vdd=3.3\n.param vddd=1.2\n.param clk_period=1u\n[string range $text [string length $title] end]"
     close $out
     set log [file join $folder $name.log]
     set ::env(SPICE_USERINIT_DIR) $run_folder
@@ -291,6 +291,7 @@ source tests/model.tcl
 source [file join [file dirname [info script]] flow.tcl]
 source tests/logic.tcl
 source tests/devices.tcl
+source tests/bias.tcl
 
 # ----------------------------------------------------------------------------
 # Datasheet figures

@@ -25,3 +25,16 @@ no figure depends on the step.
 `signoff sim signoff/amiph.toml follower --corner ss_3v0_m20C` before
 the fix, and the same run folder's deck with the three power-up forms
 (10 ns step, 20 ns print step, 12 us stop) in scratch folders.
+
+## Shorter power-up
+A shorter seeding power-up was tried to cut the DC benches' CPU time.
+With 3 us, the channel bench failed its operating point at ss_3v0_85C,
+ss_3v0_m20C and ff_3v6_m20C, and the vi bench at tt_3v3_27C. With 6 us,
+channel, follower and vi ran at every corner except vi at tt_3v3_27C,
+and the offset bench failed 4 of its first 10 samples at tt_3v3_27C,
+each failed sample spending 50 to 80 s in gmin and source stepping
+against 25 s for a 10 us sample. The power-up stays at 10 us.
+Runs: `signoff sim signoff/amiph.toml channel follower vi --corner C`
+at each corner and `signoff sim signoff/amiph.toml offset --corner
+tt_3v3_27C --samples 10`, with the stop time of `benches/equilibrium.ngs`
+set to 3 and 6 us.
