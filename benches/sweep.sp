@@ -8,9 +8,9 @@
 Vdda    vdda  0 PWL(0 0 2u {vdd})
 Vddd    vddd  0 PWL(0 0 2u {vddd})
 
-* PD released at 5 us, raised at 110 us for 10 us; the clock runs while
+* PD released at 5 us, raised at 110 us for 5 us; the clock runs while
 * READY is low
-Vpd     pd_s  0 PWL(0 0 2u {vddd} 5u {vddd} 5.005u 0 110u 0 110.005u {vddd} 120u {vddd} 120.005u 0)
+Vpd     pd_s  0 PWL(0 0 2u {vddd} 5u {vddd} 5.005u 0 110u 0 110.005u {vddd} 115u {vddd} 115.005u 0)
 Vrst    rst_s 0 PWL(0 0 3u 0 3.005u {vddd})
 Vclk    clk_r 0 PULSE(0 {vddd} 0.5u 5n 5n 495n 1u)
 Bclk    clk_s 0 V = V(clk_r) * (V(ready) < 0.5*{vddd} ? 1 : 0)
@@ -34,7 +34,7 @@ Xdut    vdda vddd 0 nit_d nit_s oxi_d oxi_s iout clk rst pd ready amiph
 * the project's gear settings (doc/notes/seq-transient-nan.md), so the
 * whole-circuit transients integrate with trap and a tighter tolerance.
 .option method=trap reltol=1e-5 trtol=1
-.tran 20n 165u uic
+.tran 20n 155u uic
 .control
 run
 meas tran i1 avg i(viout) from=41u to=45u
@@ -42,14 +42,14 @@ meas tran i2 avg i(viout) from=57u to=61u
 meas tran i3 avg i(viout) from=73u to=77u
 meas tran i4 avg i(viout) from=89u to=93u
 meas tran i5 avg i(viout) from=105u to=109u
-meas tran i6 avg i(viout) from=161u to=165u
+meas tran i6 avg i(viout) from=151u to=155u
 
 * least-squares slope over the buffers, in a plot of its own so that the
 * table prints without the time axis; each value is bracketed, because
 * compose reads "a -b" as a difference
 let back = (i6 - i5) * 1e9
 meas tran t_ready2 when v(ready) = 0.6 rise=2
-let wake2 = (t_ready2 - 120u) * 1e6
+let wake2 = (t_ready2 - 115u) * 1e6
 echo "repeat_after_pd_na = $&back"
 echo "wake_again_us = $&wake2"
 set buffers = "($&i1) ($&i2) ($&i3) ($&i4) ($&i5)"

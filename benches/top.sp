@@ -19,8 +19,9 @@ Rrst    rst_s rst 1k
 Rclk    clk_s clk 1k
 Cready  ready 0 1p
 
-* pH 4.01 through wake-up, then 7.00 and 10.01
-Vph     ph 0 PWL(0 4.01 50u 4.01 51u 7.00 70u 7.00 71u 10.01)
+* pH 4.01 through wake-up, then 7.00 and 10.01, each settling for 11 us as
+* in the sweep
+Vph     ph 0 PWL(0 4.01 50u 4.01 51u 7.00 62u 7.00 63u 10.01)
 
 * sensors and reference
 Xref    ref isfet_vref
@@ -37,7 +38,7 @@ Xdut    vdda vddd 0 nit_d nit_s oxi_d oxi_s iout clk rst pd ready amiph
 * the project's gear settings (doc/notes/seq-transient-nan.md), so the
 * whole-circuit transients integrate with trap and a tighter tolerance.
 .option method=trap reltol=1e-5 trtol=1
-.tran 20n 90u uic
+.tran 20n 78u uic
 .control
 run
 
@@ -48,8 +49,8 @@ echo "wake_us = $&wake"
 
 * settled values at each pH
 meas tran i401 avg i(viout) from=46u to=50u
-meas tran i700 avg i(viout) from=66u to=70u
-meas tran i1001 avg i(viout) from=86u to=90u
+meas tran i700 avg i(viout) from=58u to=62u
+meas tran i1001 avg i(viout) from=74u to=78u
 meas tran iready find i(viout) at=$&t_ready
 let sens = (i1001 - i401) / 0.14988
 let error = (iready - i401) / sens * 1000
@@ -67,14 +68,14 @@ echo "settle_us = $&settle"
 echo "fol_en_us = $&fol_at"
 
 * both sources at pH 7
-meas tran vns avg v(nit_s) from=66u to=70u
-meas tran vos avg v(oxi_s) from=66u to=70u
+meas tran vns avg v(nit_s) from=58u to=62u
+meas tran vos avg v(oxi_s) from=58u to=62u
 echo "source_nit_v = $&vns"
 echo "source_oxi_v = $&vos"
 
 * supply currents, active
-meas tran ia avg i(vdda) from=60u to=70u
-meas tran id avg i(vddd) from=60u to=70u
+meas tran ia avg i(vdda) from=52u to=62u
+meas tran id avg i(vddd) from=52u to=62u
 let active = -(ia + id) * 1000
 let ia_ma = -ia * 1000
 let id_ua = -id * 1e6

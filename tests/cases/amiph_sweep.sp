@@ -3,10 +3,10 @@
 * ============================================================================
 * IOUT follows 1.25 uA (pH - 7) on the sweep bench's buffer schedule, and
 * returns 0.4 nA higher after the power-down cycle. READY rises at 40 us and
-* again at 157 us, 37 us after the second PD release.
+* again at 152 us, 37 us after the second PD release.
 .subckt amiph VDDA VDDD VSS NIT_D NIT_S OXI_D OXI_S IOUT CLK RST_N PD READY
-Vready  READY VSS PWL(0 0 40u 0 40.01u 1.2 110u 1.2 110.01u 0 157u 0 157.01u 1.2)
-Iout    VSS IOUT PWL(0 -3.7375u 45u -3.7375u 46u -0.175u 61u -0.175u 62u 0 77u 0 78u 2.725u 93u 2.725u 94u 3.7625u 110u 3.7625u 111u 0 157u 0 158u 3.7629u)
+Vready  READY VSS PWL(0 0 40u 0 40.01u 1.2 110u 1.2 110.01u 0 152u 0 152.01u 1.2)
+Iout    VSS IOUT PWL(0 -3.7375u 45u -3.7375u 46u -0.175u 61u -0.175u 62u 0 77u 0 78u 2.725u 93u 2.725u 94u 3.7625u 110u 3.7625u 111u 0 146u 0 147u 3.7629u)
 Rnd     NIT_D VSS 1meg
 Rns     NIT_S VSS 1meg
 Rod     OXI_D VSS 1meg
