@@ -123,8 +123,13 @@ clock: netlists layout
 # ----------------------------------------------------------------------------
 # CI
 # ----------------------------------------------------------------------------
-.PHONY: test check rules signoff devices
-test: netlists layout check rules signoff devices plots datasheet
+.PHONY: test check rules signoff signoff_amiph signoff_core devices
+# The tests, the rule checks and both sign-off runs go side by side, so
+# that the long whole-circuit transients start at once; the device check,
+# plots and datasheet read the sign-off runs afterwards.
+test: netlists layout
+	$(MAKE) -j4 check rules signoff
+	$(MAKE) devices plots datasheet
 
 check: netlists
 	tclsh tests/run.tcl
@@ -137,9 +142,13 @@ devices: netlists
 rules: layout
 	tclsh scripts/rules.tcl build/layout/core.gds core
 
-signoff: netlists layout
+signoff_amiph: netlists layout
 	@set -o pipefail; signoff run signoff/amiph.toml | tee build/signoff.txt
+
+signoff_core: netlists layout
 	@set -o pipefail; signoff run signoff/core.toml | tee build/signoff_core.txt
+
+signoff: signoff_amiph signoff_core
 	@echo "== signoff/pending"; cat signoff/pending
 	@tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	@tail -n 1 build/signoff_core.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
