@@ -5,32 +5,36 @@
 # ----------------------------------------------------------------------------
 # Unit sizes
 # ----------------------------------------------------------------------------
-# W is a unit's total width over its ng fingers. The count is per channel for
-# Is1, Is2 and Rset, per input side for the pairs and per amplifier for the
-# rest; the output PMOS (8/4 um, m=24 and m=10 in the schematic) is drawn as
-# units of 8 um fingers.
-#                      generator  W (um)  L (um)  ng  count
-set size(is1)          {pmos      18      7.2     2   4}   ;# vds_source XM1 to XM4
-set size(is1_cascode)  {pmos      20      2       2   4}   ;# vds_source XM5 to XM8
-set size(rset)         {rppd      4       76.6    1   4}   ;# vds_source XR1 to XR4
-set size(is2)          {nmos      112.5   19      2   4}   ;# sink_is2 XM1 to XM4
-set size(is2_cascode)  {nmos      100     3       4   4}   ;# sink_is2 XM5 to XM8
-set size(pair2)        {pmos      32.5    10      2   4}   ;# A2 XMP1A to XMP2D
-set size(pair1)        {pmos      32.5    10      2   4}   ;# A1 XMP1A to XMP2D
-set size(mirror)       {nmos      45      10      2   2}   ;# XMN3A1 to XMN4B2
-set size(out2)         {nmos      200     2       8   1}   ;# A2 XMN6
-set size(out1)         {nmos      118     2       4   1}   ;# A1 XMN6
-set size(load2)        {pmos      96      4       12  2}   ;# A2 XMPO
-set size(load1)        {pmos      80      4       10  1}   ;# A1 XMPO
-set size(bias)         {pmos      8       4       1   1}   ;# XMPB
-set size(tail)         {pmos      8       4       1   2}   ;# XMPT1, XMPT2
-set size(switch)       {nmos      2       1       1   1}   ;# XMSW
-set size(clamp_n1)     {nmos      2       1       1   1}   ;# XMC1
-set size(clamp_out)    {nmos      4       1       1   1}   ;# XMC2
-set size(zero2)        {rppd      2       20      1   1}   ;# A2 XRZ
-set size(zero1)        {rppd      2       60      1   1}   ;# A1 XRZ
-set size(miller2)      {cmim      70      70      1   5}   ;# A2 XCC
-set size(miller1)      {cmim      70      70      1   1}   ;# A1 XCC
+# W is a drawn piece's total width over its ng fingers, each finger 10 um
+# at most, the kit's fitted range. The count is per channel for Is1, Is2
+# and Rset, per input side for the pairs and per amplifier for the rest; a
+# unit of several pieces draws them in parallel, one row each, in the same
+# pattern. In a stack of two the fingers take turns between the two gates
+# around an inner node, so each gate has half the piece's W. The output
+# PMOS (8/4 um, m=24 and m=10 in the schematic) is drawn as units of 8 um
+# fingers.
+#                      generator  W (um)  L (um)  ng  count  pieces  stack
+set size(is1)          {pmos      18      7.2     2   4      1       1}   ;# vds_source XM1 to XM4
+set size(is1_cascode)  {pmos      20      2       2   4      1       1}   ;# vds_source XM5 to XM8
+set size(rset)         {rppd      4       76.6    1   4      1       1}   ;# vds_source XR1 to XR4
+set size(is2)          {nmos      37.5    9.5     4   4      6       2}   ;# sink_is2 XM1A to XM4B
+set size(is2_cascode)  {nmos      50      3       8   4      2       1}   ;# sink_is2 XM5 to XM8
+set size(pair2)        {pmos      16.25   10      2   4      2       1}   ;# A2 XMP1A to XMP2D
+set size(pair1)        {pmos      16.25   10      2   4      2       1}   ;# A1 XMP1A to XMP2D
+set size(mirror)       {nmos      22.5    10      3   2      2       1}   ;# XMN3A1 to XMN4B2
+set size(out2)         {nmos      200     2       25  1      1       1}   ;# A2 XMN6
+set size(out1)         {nmos      118     2       16  1      1       1}   ;# A1 XMN6
+set size(load2)        {pmos      96      4       12  2      1       1}   ;# A2 XMPO
+set size(load1)        {pmos      80      4       10  1      1       1}   ;# A1 XMPO
+set size(bias)         {pmos      8       4       1   1      1       1}   ;# XMPB
+set size(tail)         {pmos      8       4       1   2      1       1}   ;# XMPT1, XMPT2
+set size(switch)       {nmos      2       1       1   1      1       1}   ;# XMSW
+set size(clamp_n1)     {nmos      2       1       1   1      1       1}   ;# XMC1
+set size(clamp_out)    {nmos      4       1       1   1      1       1}   ;# XMC2
+set size(zero2)        {rppd      2       20      1   1      1       1}   ;# A2 XRZ
+set size(zero1)        {rppd      2       60      1   1      1       1}   ;# A1 XRZ
+set size(miller2)      {cmim      70      70      1   5      1       1}   ;# A2 XCC
+set size(miller1)      {cmim      70      70      1   1      1       1}   ;# A1 XCC
 
 # ----------------------------------------------------------------------------
 # Drawing rules (um)
@@ -76,7 +80,7 @@ proc amp_net {channel amp name} {
     net $channel a${amp}_$name
 }
 
-proc tied {rail} { list D $rail G $rail S $rail B $rail P $rail M $rail }
+proc tied {rail} { list D $rail G $rail S $rail B $rail P $rail M $rail I $rail }
 
 # ----------------------------------------------------------------------------
 # Unit cells
@@ -199,9 +203,10 @@ proc unit_pins {row name nets x} {
         return
     }
     set bottom [expr {$base + [dict get $::unit($name) column_bottom]}]
+    set terminals [expr {[lindex $::size($name) 6] == 2 ? {D I S I} : {D S}}]
     set k 0
     foreach column [dict get $::unit($name) columns] {
-        set terminal [expr {$k % 2 ? "S" : "D"}]
+        set terminal [lindex $terminals [expr {$k % [llength $terminals]}]]
         pin $row down [dict get $nets $terminal] [expr {$x + $column}] $bottom column
         incr k
     }
@@ -228,6 +233,13 @@ proc centroid4 {n} {
     list $first [string map {A D B C C B D A} $first]
 }
 
+# a script once for each piece of a unit, each piece a row of its own
+proc pieces {name script} {
+    for {set piece 0} {$piece < [lindex $::size($name) 5]} {incr piece} {
+        uplevel 1 $script
+    }
+}
+
 # a pattern string of an array with a dummy (d) at each end
 proc array_row {name pattern nets_of} {
     set units {}
@@ -245,7 +257,7 @@ proc array_row {name pattern nets_of} {
 proc is2_nets {row letter position} {
     if {$letter eq "d"} { return [tied VSS] }
     set channel [expr {$letter eq "A" ? "nit" : "oxi"}]
-    list D [net $channel X$row$position] G VN2 S VSS B VSS
+    list D [net $channel X$row$position] I [net $channel INNER$row$position] G VN2 S VSS B VSS
 }
 
 proc is2_cascode_nets {row letter position} {
@@ -369,8 +381,9 @@ foreach name [array names size] { make_unit $name }
 
 set row 0
 foreach pattern [centroid [lindex $size(is2) 4]] {
-    array_row is2         d${pattern}d [list is2_nets $row]
-    array_row is2_cascode d${pattern}d [list is2_cascode_nets $row]
+    foreach name {is2 is2_cascode} {
+        pieces $name { array_row $name d${pattern}d [list ${name}_nets $row] }
+    }
     incr row
 }
 
@@ -385,13 +398,14 @@ foreach pattern [centroid [lindex $size(is1) 4]] {
 
 foreach amp {1 2} {
     foreach pattern [centroid4 [lindex $size(pair$amp) 4]] {
-        array_row pair$amp d${pattern}d [list pair_nets $amp]
+        pieces pair$amp { array_row pair$amp d${pattern}d [list pair_nets $amp] }
     }
 }
 
 foreach amp {1 2} {
-    add_row {} [list mirror_units $amp 2]
-    add_row {} [list mirror_units $amp 1]
+    foreach tier {2 1} {
+        pieces mirror { add_row {} [list mirror_units $amp $tier] }
+    }
 }
 add_row {} nmos_units
 add_row {} [list pmos_units 2]
