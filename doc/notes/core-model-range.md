@@ -47,7 +47,10 @@ open Is2 source fails LVS) all pass.
 Extracted core, tt_3v3_27C, before on the previous layout and after on
 this one, each with `signoff sim signoff/amiph.toml BENCH --corner
 tt_3v3_27C --out build/signoff/core.BENCH -j 2` (the runs before in
-`build/signoff/core.before.BENCH`).
+`build/signoff/core.before.BENCH`). Drift ran only on the new core; its
+figures before, and those of core_stability, are from the last CI run.
+core_stability is `signoff run signoff/core.toml --only spec` at its
+four corners.
 
 | Figure | Before | After |
 |---|---|---|
@@ -58,6 +61,9 @@ tt_3v3_27C --out build/signoff/core.BENCH -j 2` (the runs before in
 | channel Is2 knee | 0.2391 V | 0.2414 V |
 | follower phase margin, four loops | 73.1 to 75.1 deg | 72.3 to 73.9 deg |
 | follower loop gain | 101.6 to 104.7 dB | 101.7 to 104.3 dB |
+| drift, no mismatch | 0.00035 mV (CI run) | 0.00035 mV |
+| drift, 30 mismatch samples | -0.74 to +0.95 mV (CI run, three corners) | -0.75 to +0.61 mV |
+| core_stability, four corners | 69.1 deg at worst (CI run) | 68.1 deg at worst, ff_3v6_m20C |
 
 The offset row (6 mV) is met with the same margin, and the 3 mV stretch
 row is still missed, by 0.03 mV in place of 0.15 mV. The change in sigma
