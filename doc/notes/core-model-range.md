@@ -61,7 +61,7 @@ four corners.
 | channel Is2 knee | 0.2391 V | 0.2414 V |
 | follower phase margin, four loops | 73.1 to 75.1 deg | 72.3 to 73.9 deg |
 | follower loop gain | 101.6 to 104.7 dB | 101.7 to 104.3 dB |
-| drift, no mismatch | 0.00035 mV (CI run) | 0.00035 mV |
+| drift, no mismatch | 0.00021 to 0.00035 mV (CI run, three corners) | 0.00035 mV |
 | drift, 30 mismatch samples | -0.74 to +0.95 mV (CI run, three corners) | -0.75 to +0.61 mV |
 | core_stability, four corners | 69.1 deg at worst (CI run) | 68.1 deg at worst, ff_3v6_m20C |
 
@@ -76,4 +76,4 @@ The extracted core now holds 1054 MOS instances in place of 380 (846 and
 324 without the shorted dummies), one for each finger, and an offset
 sample took about 45 s in place of 17 s on the same machine. The benches
 that simulate the extracted core (offset, drift, and the DC and
-small-signal benches) take about 2.6 times as long.
+small-signal benches) may be expected to take about as much longer.
