@@ -19,7 +19,8 @@ venb   enb_src 0  dc 0 pwl(0 0 100n {vdd-0.7} 200n {vdd-0.7} 210n 0)
 ren    en_src  en   1k
 renb   enb_src enb  1k
 
-xbias vdd_bias 0 en enb vp1 vp1c vn2 vn2c ibf1 ibf2 ibf3 ibf4 ibvi bias_okb bias_gen
+xdrive vdda 0 en enb pullup_gate pd_drive
+xbias vdd_bias 0 en enb vp1 vp1c vn2 vn2c ibf1 ibf2 ibf3 ibf4 ibvi bias_okb pullup_gate bias_gen
 
 * ----------------------------------------------------------------------------
 * Loads: the core, enabled with the bias, sources held at 0.8 V

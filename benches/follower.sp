@@ -17,7 +17,8 @@ Xlsf    vdda vdds 0 enin fen fenb  level_shift
 * ----------------------------------------------------------------------------
 * Bias, core, sensors at pH 7 and the V-I converter as A1's load
 * ----------------------------------------------------------------------------
-Xbias   vdda 0 ben benb vp1 vp1c vn2 vn2c ibf1 ibf2 ibf3 ibf4 ibvi bias_okb  bias_gen
+Xdrive  vdda 0 ben benb pullup_gate                                          pd_drive
+Xbias   vdda 0 ben benb vp1 vp1c vn2 vn2c ibf1 ibf2 ibf3 ibf4 ibvi bias_okb pullup_gate  bias_gen
 Rok     vdds bias_okb 1meg
 
 Vph     ph 0 7
@@ -38,7 +39,7 @@ Ipa2o   0   od  dc 0 ac 0
 Vpa1o   a1o vo  dc 0 ac 0
 Ipa1o   0   vo  dc 0 ac 0
 
-Xvi     vdda 0 fen fenb ibvi vo vn iout  vi_conv
+Xvi     vdda 0 fen fenb ibvi vo vn iout pullup_gate  vi_conv
 Vvg     vg 0 1.5
 Viout   iout vg 0
 

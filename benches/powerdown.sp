@@ -49,19 +49,45 @@ meas tran t_entry when v(pd) = 0.6 rise=1 td=6u
 let entry_after_ready = (t_entry - t_ready) * 1e6
 echo "entry_after_ready_us = $&entry_after_ready"
 
-* both supplies in 10 us windows after the entry
-let pd_total = 0
-foreach start 0 10 20 30 40
-  let from = t_entry + $start * 1e-6
-  let to = from + 10e-6
-  meas tran ia avg i(vdda) from=$&from to=$&to
-  meas tran id avg i(vddd) from=$&from to=$&to
-  let window = -(ia + id) * 1e9
-  echo "pd_${start}us_na = $&window"
-  let pd_total = window
-  let ia_na = -ia * 1e9
-  let id_na = -id * 1e9
-end
+* both supplies in 10 us windows after the entry; the last is pd_na
+let from = t_entry
+let to = from + 10e-6
+meas tran ia avg i(vdda) from=$&from to=$&to
+meas tran id avg i(vddd) from=$&from to=$&to
+let window = -(ia + id) * 1e9
+echo "pd_0us_na = $&window"
+
+let from = t_entry + 10e-6
+let to = from + 10e-6
+meas tran ia avg i(vdda) from=$&from to=$&to
+meas tran id avg i(vddd) from=$&from to=$&to
+let window = -(ia + id) * 1e9
+echo "pd_10us_na = $&window"
+
+let from = t_entry + 20e-6
+let to = from + 10e-6
+meas tran ia avg i(vdda) from=$&from to=$&to
+meas tran id avg i(vddd) from=$&from to=$&to
+let window = -(ia + id) * 1e9
+echo "pd_20us_na = $&window"
+
+let from = t_entry + 30e-6
+let to = from + 10e-6
+meas tran ia avg i(vdda) from=$&from to=$&to
+meas tran id avg i(vddd) from=$&from to=$&to
+let window = -(ia + id) * 1e9
+echo "pd_30us_na = $&window"
+
+let from = t_entry + 40e-6
+let to = from + 10e-6
+meas tran ia avg i(vdda) from=$&from to=$&to
+meas tran id avg i(vddd) from=$&from to=$&to
+let window = -(ia + id) * 1e9
+echo "pd_40us_na = $&window"
+let pd_total = window
+let ia_na = -ia * 1e9
+let id_na = -id * 1e9
+
 let last_from = t_entry + 40e-6
 meas tran io avg i(viout) from=$&last_from to=$&to
 let io_na = io * 1e9
@@ -81,5 +107,6 @@ foreach line ben benb fen fenb
   end
 end
 echo "hv_gate_max_v = $&vgmax"
+source benches/gate_max.ngs
 .endc
 .end

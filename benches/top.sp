@@ -91,6 +91,7 @@ foreach line ben benb fen fenb
   end
 end
 echo "hv_gate_max_v = $&vgmax"
+source benches/gate_max.ngs
 
 * wake-up trace for the datasheet, every 0.2 us from the PD release
 linearize i(viout) v(ready) v(xdut.ben) v(xdut.fen)

@@ -17,7 +17,8 @@ Xlsf    vdda vdds 0 enin fen fenb  level_shift
 * ----------------------------------------------------------------------------
 * Bias and core; both sensor sources driven around 0.8 V
 * ----------------------------------------------------------------------------
-Xbias   vdda 0 ben benb vp1 vp1c vn2 vn2c ibf1 ibf2 ibf3 ibf4 ibvi bias_okb  bias_gen
+Xdrive  vdda 0 ben benb pullup_gate                                          pd_drive
+Xbias   vdda 0 ben benb vp1 vp1c vn2 vn2c ibf1 ibf2 ibf3 ibf4 ibvi bias_okb pullup_gate  bias_gen
 Rok     vdds bias_okb 1meg
 
 Vdiff   vd 0 0
@@ -35,7 +36,7 @@ Xcore   vdda 0 fen fenb vp1 vp1c vn2 vn2c ibf1 ibf2 ibf3 ibf4
 * ----------------------------------------------------------------------------
 * Converter into the 1.5 V virtual ground
 * ----------------------------------------------------------------------------
-Xvi     vdda_vi 0 fen fenb ibvi vo vn iout  vi_conv
+Xvi     vdda_vi 0 fen fenb ibvi vo vn iout pullup_gate  vi_conv
 Vvg     iout 0 1.5
 
 .control

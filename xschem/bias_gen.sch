@@ -444,3 +444,35 @@ C {lab_pin.sym} 2950 2260 0 0 {name=l418 lab=VN2C}
 C {lab_pin.sym} 2990 2290 0 1 {name=l419 lab=DETECT_DRAIN}
 C {lab_pin.sym} 2990 2260 0 1 {name=l420 lab=VSS}
 T {a twelfth of the unit cascode} 2910 2310 0 0 0.2 0.2 {}
+C {ipin.sym} -400 20 0 0 {name=p15 lab=PULLUP_GATE}
+T {power-down pull-ups} -100 3470 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3570 0 0 {name=MUP1 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3540 0 1 {name=l421 lab=VDDA}
+C {lab_pin.sym} -20 3570 0 0 {name=l422 lab=PULLUP_GATE}
+C {lab_pin.sym} 20 3600 0 1 {name=l423 lab=VP1}
+C {lab_pin.sym} 20 3570 0 1 {name=l424 lab=VDDA}
+T {VP1 to VDDA in a few us} 40 3510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 330 3570 0 0 {name=MUP2 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 350 3540 0 1 {name=l425 lab=VDDA}
+C {lab_pin.sym} 310 3570 0 0 {name=l426 lab=PULLUP_GATE}
+C {lab_pin.sym} 350 3600 0 1 {name=l427 lab=VP1C}
+C {lab_pin.sym} 350 3570 0 1 {name=l428 lab=VDDA}
+T {VP1C to VDDA in a few us} 370 3510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 660 3570 0 0 {name=MUP3 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 3540 0 1 {name=l429 lab=VDDA}
+C {lab_pin.sym} 640 3570 0 0 {name=l430 lab=PULLUP_GATE}
+C {lab_pin.sym} 680 3600 0 1 {name=l431 lab=VPB}
+C {lab_pin.sym} 680 3570 0 1 {name=l432 lab=VDDA}
+T {VPB to VDDA in a few us} 700 3510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 990 3570 0 0 {name=MUP4 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1010 3540 0 1 {name=l433 lab=VDDA}
+C {lab_pin.sym} 970 3570 0 0 {name=l434 lab=PULLUP_GATE}
+C {lab_pin.sym} 1010 3600 0 1 {name=l435 lab=VPF}
+C {lab_pin.sym} 1010 3570 0 1 {name=l436 lab=VDDA}
+T {VPF to VDDA in a few us} 1030 3510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1320 3570 0 0 {name=MUP5 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1340 3540 0 1 {name=l437 lab=VDDA}
+C {lab_pin.sym} 1300 3570 0 0 {name=l438 lab=PULLUP_GATE}
+C {lab_pin.sym} 1340 3600 0 1 {name=l439 lab=SENSE}
+C {lab_pin.sym} 1340 3570 0 1 {name=l440 lab=VDDA}
+T {SENSE to VDDA in a few us} 1360 3510 0 0 0.2 0.2 {}

@@ -249,3 +249,23 @@ C {lab_pin.sym} 760 1090 0 0 {name=l152 lab=ENB}
 C {lab_pin.sym} 800 1120 0 1 {name=l153 lab=VSS}
 C {lab_pin.sym} 800 1090 0 1 {name=l154 lab=VSS}
 T {clamp} 820 1030 0 0 0.2 0.2 {}
+C {ipin.sym} -400 -210 0 0 {name=p9 lab=PULLUP_GATE}
+T {power-down pull-ups} -100 1220 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1320 0 0 {name=MUP1 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1290 0 1 {name=l155 lab=VDDA}
+C {lab_pin.sym} -20 1320 0 0 {name=l156 lab=PULLUP_GATE}
+C {lab_pin.sym} 20 1350 0 1 {name=l157 lab=VP}
+C {lab_pin.sym} 20 1320 0 1 {name=l158 lab=VDDA}
+T {VP to VDDA in a few us} 40 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 330 1320 0 0 {name=MUP2 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 350 1290 0 1 {name=l159 lab=VDDA}
+C {lab_pin.sym} 310 1320 0 0 {name=l160 lab=PULLUP_GATE}
+C {lab_pin.sym} 350 1350 0 1 {name=l161 lab=VPC}
+C {lab_pin.sym} 350 1320 0 1 {name=l162 lab=VDDA}
+T {VPC to VDDA in a few us} 370 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 660 1320 0 0 {name=MUP3 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 1290 0 1 {name=l163 lab=VDDA}
+C {lab_pin.sym} 640 1320 0 0 {name=l164 lab=PULLUP_GATE}
+C {lab_pin.sym} 680 1350 0 1 {name=l165 lab=PG}
+C {lab_pin.sym} 680 1320 0 1 {name=l166 lab=VDDA}
+T {PG to VDDA in a few us} 700 1260 0 0 0.2 0.2 {}
