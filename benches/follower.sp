@@ -17,7 +17,8 @@ Xlsf    vdda vdds 0 enin fen fenb  level_shift
 * ----------------------------------------------------------------------------
 * Bias, core, sensors at pH 7 and the V-I converter as A1's load
 * ----------------------------------------------------------------------------
-Xbias   vdda 0 ben benb vp1 vp1c vn2 vn2c ibf1 ibf2 ibf3 ibf4 ibvi bias_okb  bias_gen
+Xdrive  vdda 0 ben benb pullup_gate                                          pd_drive
+Xbias   vdda 0 ben benb vp1 vp1c vn2 vn2c ibf1 ibf2 ibf3 ibf4 ibvi bias_okb pullup_gate  bias_gen
 Rok     vdds bias_okb 1meg
 
 Vph     ph 0 7
@@ -28,7 +29,7 @@ Xso     od os ref ph  isfet_oxi
 * Each follower output reaches its pin through a probe, ahead of the split
 * to the follower's own inverting input and its load.
 Xcore   vdda 0 fen fenb vp1 vp1c vn2 vn2c ibf1 ibf2 ibf3 ibf4
-+       a2n nd ns a2o od os a1n vn a1o vo  core
++       a2n nd ns a2o od os a1n vn a1o vo pullup_gate  core
 Vpa2n   a2n nd  dc 0 ac 0
 Ipa2n   0   nd  dc 0 ac 0
 Vpa1n   a1n vn  dc 0 ac 0
@@ -38,7 +39,7 @@ Ipa2o   0   od  dc 0 ac 0
 Vpa1o   a1o vo  dc 0 ac 0
 Ipa1o   0   vo  dc 0 ac 0
 
-Xvi     vdda 0 fen fenb ibvi vo vn iout  vi_conv
+Xvi     vdda 0 fen fenb ibvi vo vn iout pullup_gate  vi_conv
 Vvg     vg 0 1.5
 Viout   iout vg 0
 

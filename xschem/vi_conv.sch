@@ -335,3 +335,23 @@ C {lab_pin.sym} 1480 1490 0 0 {name=l208 lab=ENB}
 C {lab_pin.sym} 1520 1520 0 1 {name=l209 lab=VSS}
 C {lab_pin.sym} 1520 1490 0 1 {name=l210 lab=VSS}
 T {clamp} 1540 1430 0 0 0.2 0.2 {}
+C {ipin.sym} -400 -210 0 0 {name=p9 lab=PULLUP_GATE}
+T {power-down pull-ups} -100 1920 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2020 0 0 {name=MUP1 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1990 0 1 {name=l301 lab=VDDA}
+C {lab_pin.sym} -20 2020 0 0 {name=l302 lab=PULLUP_GATE}
+C {lab_pin.sym} 20 2050 0 1 {name=l303 lab=VP}
+C {lab_pin.sym} 20 2020 0 1 {name=l304 lab=VDDA}
+T {VP to VDDA in a few us} 40 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 330 2020 0 0 {name=MUP2 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 350 1990 0 1 {name=l305 lab=VDDA}
+C {lab_pin.sym} 310 2020 0 0 {name=l306 lab=PULLUP_GATE}
+C {lab_pin.sym} 350 2050 0 1 {name=l307 lab=VPC}
+C {lab_pin.sym} 350 2020 0 1 {name=l308 lab=VDDA}
+T {VPC to VDDA in a few us} 370 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 660 2020 0 0 {name=MUP3 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 1990 0 1 {name=l309 lab=VDDA}
+C {lab_pin.sym} 640 2020 0 0 {name=l310 lab=PULLUP_GATE}
+C {lab_pin.sym} 680 2050 0 1 {name=l311 lab=PG}
+C {lab_pin.sym} 680 2020 0 1 {name=l312 lab=VDDA}
+T {PG to VDDA in a few us} 700 1960 0 0 0.2 0.2 {}
