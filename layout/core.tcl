@@ -27,6 +27,7 @@ set size(out1)         {nmos      118     2       16  1      1       1}   ;# A1 
 set size(load2)        {pmos      96      4       12  2      1       1}   ;# A2 XMPO
 set size(load1)        {pmos      80      4       10  1      1       1}   ;# A1 XMPO
 set size(bias)         {pmos      8       4       1   1      1       1}   ;# XMPB
+set size(pullup)       {pmos      1       1       1   1      1       1}   ;# XMUP1
 set size(tail)         {pmos      8       4       1   2      1       1}   ;# XMPT1, XMPT2
 set size(switch)       {nmos      2       1       1   1      1       1}   ;# XMSW
 set size(clamp_n1)     {nmos      2       1       1   1      1       1}   ;# XMC1
@@ -58,7 +59,7 @@ array set port {
     oxi,D   OXI_D   oxi,FB  OXI_FB  oxi,S  OXI_S  oxi,OUT VO  oxi,OUTFB VO_FB
     oxi,IB2 IBF3    oxi,IB1 IBF4
 }
-set globals {VSS VDDA EN ENB VP1 VP1C VN2 VN2C}
+set globals {VSS VDDA EN ENB VP1 VP1C VN2 VN2C PULLUP_GATE}
 set channel_spines {
     A S D FB OUT OUTFB IB2 IB1
     a2_PB a2_TAIL a2_NM a2_N1 a2_NZ a1_PB a1_TAIL a1_NM a1_N1 a1_NZ
@@ -358,9 +359,11 @@ proc nmos_units {channel} {
     return $units
 }
 
+# the power-down pull-up beside the diode it overrides
 proc pmos_units {amp channel} {
     set pb [amp_net $channel $amp PB]
-    set units [list [list bias [list D $pb G $pb S VDDA B VDDA]]]
+    set units [list [list bias   [list D $pb G $pb         S VDDA B VDDA]] \
+                    [list pullup [list D $pb G PULLUP_GATE S VDDA B VDDA]]]
     foreach name [list tail load$amp] drain [list TAIL OUT] {
         set nets [list D [amp_net $channel $amp $drain] G $pb S VDDA B VDDA]
         for {set k 0} {$k < [lindex $::size($name) 4]} {incr k} {
