@@ -109,3 +109,11 @@ after these changes. From the table, the Is2 share should fall to about
 0.62 mV and the vi_conv share to about 0.6 mV, which with the others gives
 about 1.15 mV. The measured 0.99 mV is lower, within what shares taken
 from 30 samples each can resolve (about 13 % on each sigma).
+
+Every device was then brought inside the kit's fitted model range at the
+same W/L and area: the 112.5/19 um Is2 units became two 112.5/9.5 um
+gates in series, the 200/20 um vi_conv mirrors and tails two 200/10 um
+gates in series, and every wider device took more fingers. The vi_conv
+share measured again on samples 1 to 30, with mismatch on vi_conv alone
+and the core extracted, went from 0.649 to 0.633 mV, which is within the
+resolution of 30 samples (``doc/notes/vi_conv-model-range.md``).
