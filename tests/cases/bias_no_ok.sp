@@ -4,6 +4,7 @@
 * As bias_settles.sp, at its equilibrium within 1e-16 at 20.9 us, but
 * bias_ok needs a level of 1.1 and never rises.
 .subckt bias_gen VDDA VSS EN ENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4 IBVI BIAS_OKB
++ PULLUP_GATE
 * fast share of the level, 0.5 us
 Efast  fast_drive VSS EN VSS {1.0/(vdd-0.7)}
 Rfast  fast_drive fast 1k
@@ -27,6 +28,10 @@ Rp1    VP1  VSS 1meg
 Rp1c   VP1C VSS 1meg
 Rn2c   VN2C VSS 1meg
 .ends bias_gen
+
+.subckt pd_drive VDDA VSS EN ENB PULLUP_GATE
+Rhold  PULLUP_GATE VDDA 1meg
+.ends pd_drive
 
 .subckt core VDDA VSS EN ENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4
 + NIT_D NIT_FB NIT_S OXI_D OXI_FB OXI_S VN VN_FB VO VO_FB

@@ -7,6 +7,7 @@
 * of 0.9. End values: Rset drop 0.4 V (Is1 20 uA through 4 x 5 kOhm), Is2
 * less Is1 35 uA, 5 uA per follower, 10 uA to vi_conv, 60 uA from VDDA.
 .subckt bias_gen VDDA VSS EN ENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4 IBVI BIAS_OKB
++ PULLUP_GATE
 * fast share of the level, 0.5 us
 Efast  fast_drive VSS EN VSS {1.0/(vdd-0.7)}
 Rfast  fast_drive fast 1k
@@ -30,6 +31,10 @@ Rp1    VP1  VSS 1meg
 Rp1c   VP1C VSS 1meg
 Rn2c   VN2C VSS 1meg
 .ends bias_gen
+
+.subckt pd_drive VDDA VSS EN ENB PULLUP_GATE
+Rhold  PULLUP_GATE VDDA 1meg
+.ends pd_drive
 
 .subckt core VDDA VSS EN ENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4
 + NIT_D NIT_FB NIT_S OXI_D OXI_FB OXI_S VN VN_FB VO VO_FB

@@ -7,6 +7,7 @@
 * from about 2.3 us. bias_ok falls at a level of 0.9, an Is2 fraction of
 * 0.9 / 0.951024 = 0.946349 of the end value.
 .subckt bias_gen VDDA VSS EN ENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4 IBVI BIAS_OKB
++ PULLUP_GATE
 * fast share of the level, 0.5 us
 Efast  fast_drive VSS EN VSS {0.95/(vdd-0.7)}
 Rfast  fast_drive fast 1k
@@ -30,6 +31,10 @@ Rp1    VP1  VSS 1meg
 Rp1c   VP1C VSS 1meg
 Rn2c   VN2C VSS 1meg
 .ends bias_gen
+
+.subckt pd_drive VDDA VSS EN ENB PULLUP_GATE
+Rhold  PULLUP_GATE VDDA 1meg
+.ends pd_drive
 
 .subckt core VDDA VSS EN ENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4
 + NIT_D NIT_FB NIT_S OXI_D OXI_FB OXI_S VN VN_FB VO VO_FB

@@ -28,12 +28,17 @@ Rib     IB  VDDA 500k
 .ends follower_buf
 
 .subckt bias_gen VDDA VSS EN ENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4 IBVI BIAS_OKB
++ PULLUP_GATE
 Rp1     VP1  VSS 1meg
 Rp1c    VP1C VSS 1meg
 Rn2     VN2  VSS 1meg
 Rn2c    VN2C VSS 1meg
 Rok     BIAS_OKB VSS 1meg
 .ends bias_gen
+
+.subckt pd_drive VDDA VSS EN ENB PULLUP_GATE
+Rhold   PULLUP_GATE VDDA 1meg
+.ends pd_drive
 
 * node A held, so nothing but A2's own two poles lies in its loop
 .subckt vds_source VDDA VP1 VP1C A S VSS
@@ -47,7 +52,7 @@ Iis2    S    VSS 55u
 
 * the converter's inputs load A1 with 1 pF each, whose pole behind A1's
 * 1 ohm lies far above the loops' unity frequencies
-.subckt vi_conv VDDA VSS EN ENB IB INP INN IOUT
+.subckt vi_conv VDDA VSS EN ENB IB INP INN IOUT PULLUP_GATE
 Gvi     VSS  IOUT INP INN 50u
 Cinp    INP  VSS 1p
 Cinn    INN  VSS 1p

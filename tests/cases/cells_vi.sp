@@ -5,7 +5,7 @@
 * two sources. IOUT = 48 uS (INP - INN) + 24 nA + 10 nA/V (VDDA - 3.3 V):
 * Gm 48 uS, and at zero input 0.5 mV input-referred at 3.3 V, 0.4375 mV at
 * 3.0 V and 0.5625 mV at 3.6 V.
-.subckt vi_conv VDDA VSS EN ENB IB INP INN IOUT
+.subckt vi_conv VDDA VSS EN ENB IB INP INN IOUT PULLUP_GATE
 Bvi     VSS  IOUT I = 48u*(V(INP) - V(INN)) + 24n + 10n*(V(VDDA) - 3.3)
 Rib     IB   VDDA 500k
 .ends vi_conv
@@ -27,6 +27,7 @@ Rsink   S    VSS 1meg
 .ends sink_is2
 
 .subckt bias_gen VDDA VSS EN ENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4 IBVI BIAS_OKB
++ PULLUP_GATE
 Rp1     VP1  VSS 1meg
 Rp1c    VP1C VSS 1meg
 Rn2     VN2  VSS 1meg
@@ -38,6 +39,10 @@ Rf4     IBF4 VSS 1meg
 Rvi     IBVI VSS 1meg
 Rok     BIAS_OKB VSS 1meg
 .ends bias_gen
+
+.subckt pd_drive VDDA VSS EN ENB PULLUP_GATE
+Rhold   PULLUP_GATE VDDA 1meg
+.ends pd_drive
 
 .subckt level_shift VDDA VDDS VSS IN EN ENB
 Ren     EN   IN  1k
