@@ -32,7 +32,7 @@ vibf2  ibf2 core_f2 0
 vibf3  ibf3 core_f3 0
 vibf4  ibf4 core_f4 0
 xcore  vdda 0 en enb vp1 vp1c vn2 vn2c core_f1 core_f2 core_f3 core_f4
-+      nit_d nit_d nit_s oxi_d oxi_d oxi_s vn vn vo vo  core
++      nit_d nit_d nit_s oxi_d oxi_d oxi_s vn vn vo vo pullup_gate  core
 vsn    nit_s 0  0.8
 vso    oxi_s 0  0.8
 cnd    nit_d 0  200p

@@ -29,7 +29,7 @@ Xso     od os ref ph  isfet_oxi
 * Each follower output reaches its pin through a probe, ahead of the split
 * to the follower's own inverting input and its load.
 Xcore   vdda 0 fen fenb vp1 vp1c vn2 vn2c ibf1 ibf2 ibf3 ibf4
-+       a2n nd ns a2o od os a1n vn a1o vo  core
++       a2n nd ns a2o od os a1n vn a1o vo pullup_gate  core
 Vpa2n   a2n nd  dc 0 ac 0
 Ipa2n   0   nd  dc 0 ac 0
 Vpa1n   a1n vn  dc 0 ac 0

@@ -29,7 +29,7 @@ Xlsf    vdda vdds 0 enin fen fenb  level_shift
 Xdrive  vdda 0 ben benb pullup_gate                                          pd_drive
 Xbias   vdda 0 ben benb vp1 vp1c vn2 vn2c ibf1 ibf2 ibf3 ibf4 ibvi bias_okb pullup_gate  bias_gen
 Xcore   vdda 0 fen fenb vp1 vp1c vn2 vn2c ibf1 ibf2 ibf3 ibf4
-+       nd nd ns od od os vn vn vo vo  core
++       nd nd ns od od os vn vn vo vo pullup_gate  core
 Xvi     vdda 0 fen fenb ibvi vo vn iout pullup_gate  vi_conv
 Vvg     vg   0 1.5
 Viout   iout vg 0

@@ -33,7 +33,7 @@ Cnd     nit_d 0 200p
 Cod     oxi_d 0 200p
 
 Xcore   vdda 0 fen fenb vp1 vp1c vn2 vn2c ibf1 ibf2 ibf3 ibf4
-+       nit_d nit_d nit_s oxi_d oxi_d oxi_s vn vn vo vo  core
++       nit_d nit_d nit_s oxi_d oxi_d oxi_s vn vn vo vo pullup_gate  core
 
 * ----------------------------------------------------------------------------
 * Converter into the 1.5 V virtual ground

@@ -23,8 +23,8 @@ Xlsf    VDDA VDDS VSS ENIN FEN FENB                              level_shift
 Xdrive  VDDA VSS BEN BENB PULLUP_GATE                                          pd_drive
 Xbias   VDDA VSS BEN BENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4 IBVI BIAS_OKB PULLUP_GATE  bias_gen
 Xcore   VDDA VSS FEN FENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4
-+       ND ND NS OD OD OS VN VN VO VO                            core
-Xvi     VDDA VSS FEN FENB IBVI VO VN IOUT PULLUP_GATE                        vi_conv
++       ND ND NS OD OD OS VN VN VO VO PULLUP_GATE                core
+Xvi     VDDA VSS FEN FENB IBVI VO VN IOUT PULLUP_GATE            vi_conv
 Rok     VDDS BIAS_OKB 1meg
 
 * sensors

@@ -20,7 +20,7 @@ Xdrive  VDDA VSS BEN BENB PULLUP_GATE                            pd_drive
 Xbias   VDDA VSS BEN BENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4 IBVI BIAS_OKB
 +       PULLUP_GATE                                              bias_gen
 Xcore   VDDA VSS FEN FENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4
-+       NIT_D NIT_D NIT_S OXI_D OXI_D OXI_S VN VN VO VO          core
++       NIT_D NIT_D NIT_S OXI_D OXI_D OXI_S VN VN VO VO PULLUP_GATE  core
 Xvi     VDDA VSS FEN FENB IBVI VO VN IOUT PULLUP_GATE            vi_conv
 
 * wire loads

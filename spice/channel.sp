@@ -5,12 +5,13 @@
 * level above closes each loop at the pin it must hold (the sensor drain,
 * the V-I converter input).
 .subckt channel VDDA VSS EN ENB VP1 VP1C VN2 VN2C IBA2 IBA1 D FB S OUT OUT_FB
++ PULLUP_GATE
 
 * Is1 and Rset into the sensor source, Is2 out of it
 Xis1    VDDA VP1 VP1C A S VSS                    vds_source
 Xis2    S VN2 VN2C VSS                           sink_is2
 
 * A2 copies node A to the drain, A1 buffers the source
-Xa2     VDDA VSS EN ENB IBA2 A FB D              follower_amp
-Xa1     VDDA VSS EN ENB IBA1 S OUT_FB OUT        follower_buf
+Xa2     VDDA VSS EN ENB IBA2 A FB D PULLUP_GATE          follower_amp
+Xa1     VDDA VSS EN ENB IBA1 S OUT_FB OUT PULLUP_GATE    follower_buf
 .ends channel

@@ -4,8 +4,10 @@
 .include channel.sp
 
 .subckt core VDDA VSS EN ENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4
-+ NIT_D NIT_FB NIT_S OXI_D OXI_FB OXI_S VN VN_FB VO VO_FB
++ NIT_D NIT_FB NIT_S OXI_D OXI_FB OXI_S VN VN_FB VO VO_FB PULLUP_GATE
 
-Xnit    VDDA VSS EN ENB VP1 VP1C VN2 VN2C IBF1 IBF2 NIT_D NIT_FB NIT_S VN VN_FB  channel
-Xoxi    VDDA VSS EN ENB VP1 VP1C VN2 VN2C IBF3 IBF4 OXI_D OXI_FB OXI_S VO VO_FB  channel
+Xnit    VDDA VSS EN ENB VP1 VP1C VN2 VN2C IBF1 IBF2 NIT_D NIT_FB NIT_S VN VN_FB
++       PULLUP_GATE  channel
+Xoxi    VDDA VSS EN ENB VP1 VP1C VN2 VN2C IBF3 IBF4 OXI_D OXI_FB OXI_S VO VO_FB
++       PULLUP_GATE  channel
 .ends core

@@ -155,3 +155,11 @@ C {lab_pin.sym} 2080 200 0 0 {name=l98 lab=ENB}
 C {lab_pin.sym} 2120 230 0 1 {name=l99 lab=VSS}
 C {lab_pin.sym} 2120 200 0 1 {name=l100 lab=VSS}
 T {output clamp} 2160 155 0 0 0.2 0.2 {}
+C {ipin.sym} -250 -60 0 0 {name=p9 lab=PULLUP_GATE}
+T {power-down pull-up} -100 430 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 530 0 0 {name=MUP1 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 500 0 1 {name=l101 lab=VDDA}
+C {lab_pin.sym} -20 530 0 0 {name=l102 lab=PULLUP_GATE}
+C {lab_pin.sym} 20 560 0 1 {name=l103 lab=PB}
+C {lab_pin.sym} 20 530 0 1 {name=l104 lab=VDDA}
+T {PB to VDDA in a few us} 40 470 0 0 0.2 0.2 {}

@@ -37,7 +37,7 @@ Rhold  PULLUP_GATE VDDA 1meg
 .ends pd_drive
 
 .subckt core VDDA VSS EN ENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4
-+ NIT_D NIT_FB NIT_S OXI_D OXI_FB OXI_S VN VN_FB VO VO_FB
++ NIT_D NIT_FB NIT_S OXI_D OXI_FB OXI_S VN VN_FB VO VO_FB PULLUP_GATE
 Xnit   VN2 NIT_S VSS channel
 Xoxi   VN2 OXI_S VSS channel
 Vf1    IBF1 VSS 1

@@ -17,12 +17,12 @@ E3      o   0   n2  0   1
 Ro      o   OUT 1
 .ends two_pole
 
-.subckt follower_amp VDDA VSS EN ENB IB INP INN OUT
+.subckt follower_amp VDDA VSS EN ENB IB INP INN OUT PULLUP_GATE
 Xamp    INP INN OUT two_pole f2=400k
 Rib     IB  VDDA 500k
 .ends follower_amp
 
-.subckt follower_buf VDDA VSS EN ENB IB INP INN OUT
+.subckt follower_buf VDDA VSS EN ENB IB INP INN OUT PULLUP_GATE
 Xamp    INP INN OUT two_pole f2=150k
 Rib     IB  VDDA 500k
 .ends follower_buf

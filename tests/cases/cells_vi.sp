@@ -10,11 +10,11 @@ Bvi     VSS  IOUT I = 48u*(V(INP) - V(INN)) + 24n + 10n*(V(VDDA) - 3.3)
 Rib     IB   VDDA 500k
 .ends vi_conv
 
-.subckt follower_amp VDDA VSS EN ENB IB INP INN OUT
+.subckt follower_amp VDDA VSS EN ENB IB INP INN OUT PULLUP_GATE
 Ebuf    OUT  VSS INP VSS 1
 .ends follower_amp
 
-.subckt follower_buf VDDA VSS EN ENB IB INP INN OUT
+.subckt follower_buf VDDA VSS EN ENB IB INP INN OUT PULLUP_GATE
 Ebuf    OUT  VSS INP VSS 1
 .ends follower_buf
 
