@@ -208,6 +208,25 @@ expect sweep_line $text {
     wake_again_us       37.005  0.01
 }
 
+# power-down entered from READY: the windows after the entry and the last
+set text [run_bench powerdown_windows benches/powerdown.sp tests/cases/amiph_powerdown.sp]
+expect powerdown_windows $text {
+    entry_after_ready_us  10.0     0.02
+    pd_0us_na             1000.7   0.2
+    pd_10us_na            152      0.1
+    pd_20us_na            122      0.1
+    pd_30us_na            112      0.1
+    pd_40us_na            102      0.1
+    pd_na                 102      0.1
+    ipd_vddd_na           2        1e-3
+    hv_gate_max_v         3.10     1e-6
+}
+set text [run_bench powerdown_never benches/powerdown.sp tests/cases/amiph_powerdown_never.sp]
+expect powerdown_never $text {
+    pd_10us_na            missing  0
+    pd_na                 missing  0
+}
+
 # ----------------------------------------------------------------------------
 # order bench: supply faults, READY during dips, excursion while READY is high
 # ----------------------------------------------------------------------------
