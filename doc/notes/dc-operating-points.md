@@ -36,8 +36,11 @@ at ss, 3.0 V, -20 C (sample 7), with the transient fallback switched off
 | nodesets from the end of a 40 us power-up transient of the same deck | Newton converges in about 1 s at tt and at ss cold |
 
 ## Fix
-`benches/equilibrium.ngs`: every DC bench powers its deck up in a 40 us
-transient from zero (`uic`, supplies ramped over 2 us), writes the end
+`benches/equilibrium.ngs`: every DC bench powers its deck up in a
+transient from zero (`uic`, supplies ramped over 2 us), first of 40 us
+and now of 10 us with its step held to 25 ns
+(`doc/notes/equilibrium-power-up-step.md`, where 3 and 6 us are shown
+too short), writes the end
 state, and parses the same deck again with that state as nodesets; the
 bench's control section then runs again from the top on the seeded
 circuit. The deck's seed option draws the same mismatch sample in both
