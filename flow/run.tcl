@@ -108,6 +108,12 @@ proc flow_run {root folder} {
     set results [file join $folder results ihp-sg13g2 seq base]
     set libs    [file join $home platforms ihp-sg13g2 lib]
 
+    # A parallel make above (make -j4 test) passes its jobserver down, and
+    # the stock flow's stages then run out of order, so it runs on its own.
+    foreach name {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES} {
+        unset -nocomplain ::env($name)
+    }
+
     # The flow starts afresh, so that no stage of an older run is reused.
     foreach part {logs objects reports results} {
         file delete -force [file join $folder $part]

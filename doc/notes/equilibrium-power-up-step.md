@@ -38,3 +38,12 @@ Runs: `signoff sim signoff/amiph.toml channel follower vi --corner C`
 at each corner and `signoff sim signoff/amiph.toml offset --corner
 tt_3v3_27C --samples 10`, with the stop time of `benches/equilibrium.ngs`
 set to 3 and 6 us.
+
+## Share of the seeding power-up
+With the core extracted finger by finger (1054 transistors), one offset
+sample at tt_3v3_27C spent 45 of its 56 s in the seeding power-up, timed
+on a copy of sample 1 of the clean-clone CI run while that run loaded the
+machine. Loosening the power-up alone (reltol 1e-3 or 1e-2 for the seeding
+pass, or a 50 ns step with reltol 1e-3) gave 44 to 49 s against 51 s for
+the same deck run beside them, with the offset unchanged at 0.71226 mV:
+within the noise of a loaded machine, so the seeding stays as it is.
