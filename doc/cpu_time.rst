@@ -20,13 +20,13 @@ per microsecond.
 2 Benches
 =========
 
-The table gives the time of each bench in the last clean-clone CI run
-with nothing else running (``.ci/run``, 8 cores, on an earlier revision
-whose CI benches, cells and layout this one keeps unchanged), for ``signoff
-run signoff/amiph.toml`` and ``signoff run signoff/core.toml``. The report
-gives no CPU time per run, so each figure is the wall time of its runs,
-from the times of their deck and log files. Every ngspice run has one
-thread, so these times are close to CPU time; the flow ran on two.
+The table gives the time of each bench in the clean-clone CI run of this
+revision's circuit (``.ci/run`` on 8 cores, nothing else running), for
+``signoff run signoff/amiph.toml`` and ``signoff run signoff/core.toml``.
+The report gives no CPU time per run, so each figure is the wall time of
+its runs, from the times of their deck and log files. Every ngspice run
+has one thread and the benches ran eight at a time on eight cores, so
+these times are close to CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -35,79 +35,81 @@ thread, so these times are close to CPU time; the flow ran on two.
      - Runs
      - Seconds
      - Longest run (s)
-   * - powerdown
-     - 1
-     - 48
-     - 48
    * - top
      - 4
-     - 3836
-     - 966
-   * - model
-     - 4
-     - 787
-     - 203
-   * - flow
-     - 1
-     - 59
-     - 59
-   * - channel
-     - 4
-     - 104
-     - 29
-   * - bias
-     - 4
-     - 86
-     - 23
-   * - vi
-     - 4
-     - 78
-     - 22
-   * - sweep
-     - 1
-     - 1783
-     - 1783
-   * - follower
-     - 4
-     - 115
-     - 30
-   * - drift
-     - 93
-     - 2257
-     - 33
+     - 5534
+     - 1440
    * - offset
      - 100
-     - 2177
-     - 29
-   * - logic
+     - 4752
+     - 62
+   * - drift
+     - 93
+     - 4561
+     - 66
+   * - sweep
      - 1
-     - 0
-     - 0
+     - 2692
+     - 2692
+   * - model
+     - 4
+     - 1436
+     - 405
+   * - powerdown
+     - 1
+     - 1334
+     - 1334
+   * - bias
+     - 4
+     - 281
+     - 80
+   * - channel
+     - 4
+     - 206
+     - 65
+   * - follower
+     - 4
+     - 196
+     - 53
+   * - vi
+     - 4
+     - 151
+     - 41
    * - core_loops (core.toml)
      - 4
-     - 97
-     - 27
+     - 424
+     - 113
+   * - flow
+     - 1
+     - 47
+     - 47
+   * - logic
+     - 1
+     - 1
+     - 1
 
-The DC benches spend about half their time in the 10 us power-up that
-seeds Newton (``benches/equilibrium.ngs``), and none falls back to a
-transient operating point. The whole, about 11400 s of bench time, is held
-up by the typical sweep, which runs on one thread for 30 minutes. The
-routed sequencer netlist made the whole-circuit transients about 65 %
-slower than the synthesised one (``doc/notes/sweep-time-out.md``).
+The benches take about 21600 s in all, against 11400 s on the revision
+before. Three changes account for it. Every device is now inside the
+kit's fitted model range, so no finger is wider than 10 um, and the
+extracted core, which Magic writes finger by finger, has 1058 transistors
+instead of 380: an offset or drift sample takes about 45 s instead of
+22 s, 80 % of it in the 10 us power-up that seeds Newton. The power-down
+bench now wakes the macro and enters power-down from READY, 110 us of
+whole-circuit transient instead of 40 us. The top and sweep benches run
+on the larger core as well, so the sweep, shortened from 165 to 155 us
+and the top bench from 90 to 78 us, still take longer than before.
+No DC bench log holds a transient operating point.
 
 3 CI
 ====
 
 CI runs ``make`` (netlists, synthesis, the sequencer's routed netlist from
 the stock flow in about a minute, and the drawn core's GDS) and then
-``make test``: the project's own tests and rule checks, ``signoff run`` on
-both configurations with their planted faults, and the datasheet with its
-plots from the sign-off runs. On this machine ``.ci/run`` on a clean clone
-took 2622 s (44 minutes) of wall time with nothing else running, over the
-30-minute aim, because the sweep alone takes 30 minutes. On a two-core
-machine the 11400 s of bench time come to about 95 minutes, inside the
-120-minute limit; that was not run. The clean-clone run of this revision
-took 3676 s (61 minutes) and passed, but it shared the machine with
-``make slew`` for its first 33 minutes (two ngspice runs of half an hour),
-so its time is not the CI time alone; the sign-off run of
-``signoff/amiph.toml`` took 3400 s of it.
+``make test``, which runs the project's own tests, the rule checks and
+both sign-off runs with their planted faults side by side, and then the
+device range check and the datasheet with its plots. On this machine
+``.ci/run`` on a clean clone took 50 minutes of wall time, over the
+30-minute aim, held up by the typical sweep (45 minutes on one core). On
+a two-core machine the 21600 s of bench time would come to about three
+hours, over the 120-minute limit; that was not run. The miss is listed
+in ``signoff/pending`` (ci_time) with the attempts that were made.

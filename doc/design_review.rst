@@ -11,15 +11,17 @@ amiph design review
 
 The plan was reviewed by reading, before any circuit existed, by reviewers
 who worked concrete cases through it. A second review of the plan and the
-specification added the cases marked R2, and a review of the first whole
+specification added the cases marked R2, a review of the first whole
 circuit, with its netlists read and its benches run again, added the cases
-marked R3. Each case is listed once with its severity, the fix taken and
+marked R3, and a review of the drawn core and of the plan beyond the
+specification added the cases marked R4. Each case is listed once with its severity, the fix taken and
 the run that covers it.
 
 Unless a row says otherwise, "CI run" means ``signoff run
-signoff/amiph.toml`` in the clean-clone ``.ci/run`` of this revision, in
-which the two channels are the drawn core, extracted, and every other
-block is its schematic.
+signoff/amiph.toml`` in the clean-clone ``.ci/run`` made on this
+revision's circuit (8 cores), in which the two channels are the drawn
+core, extracted, and every other block is its schematic. Its figures were
+read from the run's logs and ``values.csv``.
 
 2 Findings
 ==========
@@ -44,10 +46,10 @@ that run. A case whose run is not built yet says so.
        ``pd_switch``, off while PD is high; READY clamped low; POR_N holds
        the sequencer cleared until VDDS is up; twelve flops; fill cells only
        once the flow exists.
-     - ``powerdown`` at ff_3v6_m20C, 85 C, each supply printed apart, CI
-       run: 67.1 nA in all (VDDA 65.8 nA, VDDD 1.3 nA), with the
-       transistor netlist of the synthesised sequencer. The routed netlist
-       does not exist yet.
+     - ``powerdown`` at ff_3v6_m20C, 85 C, entered from READY, each
+       supply printed apart, CI run with the routed sequencer netlist:
+       53.7 nA in all 40 to 50 us after the entry (VDDA 52.5 nA, VDDD
+       1.26 nA), 63.5 nA 10 to 20 us after it (R4-4).
    * - DR2
      - A hot bias current raises Vds and pushes Is2 into triode at
        ss_3v0_85C and pH 10.01.
@@ -77,29 +79,32 @@ that run. A case whose run is not built yet says so.
      - breaks a locked row
      - Master legs of the real unit devices, now 27.5 uA for the Is2 line;
        bias_ok; BIAS count of four cycles.
-     - ``bias`` with the extracted core's gate lines as load, CI run: 2.95
-       to 4.11 us, slowest at ss_3v0_m20C; at the crossings (``make
-       crossings``) at most 4.21 us (ff_3v6_m20C_wcs). The planted fault
-       ``tests/faults/is2_master_leg.patch`` gives 9.6 to 11.9 us and is
-       caught.
+     - ``bias`` with the extracted core's gate lines as load, each end
+       current within 0.1 % of the deck's Newton equilibrium, CI run: 3.29
+       to 4.77 us, slowest at ss_3v0_85C, now that every gate line starts
+       from its power-down state at VDDA (R4-4). The crossings (``make
+       crossings``, an earlier revision) gave at most 4.21 us. The planted
+       fault ``tests/faults/is2_master_leg.patch`` leaves bias_ok low at
+       every corner, so no start-up time is printed, and it is caught in
+       the CI run.
    * - DR6
      - Matched devices sized below 0.1 % current error.
      - loses margin
      - Is2 8550 um2 and Is1 518 um2, each as four units; Rset 4 x 4/76.6 um;
        vi_conv mirrors and tails at 200/20 um (``doc/offset_shares.rst``,
        ``doc/notes/vi_conv-mirror-mismatch.md``).
-     - ``offset`` on 100 samples, CI run: mean 0.17 mV, 3 sigma -2.80 to
-       +3.14 mV against 6 mV. ``drift`` on 30 samples at each of its
-       corners: -0.74 to +0.94 mV against 2 mV.
+     - ``offset`` on 100 samples, CI run: mean 0.015 mV, 3 sigma -2.68 to
+       +2.71 mV against 6 mV, inside the 3 mV stretch too. ``drift`` on 30
+       samples at each of its corners: -0.63 to +1.01 mV against 2 mV.
    * - DR7
      - A2's second pole sits at its GBW with the sensor's 200 pF and 35 uA.
      - breaks a locked row
      - GBW at most 0.3 MHz at ff_3v6_m20C, nulling resistor, 120 uA output
        stage.
      - ``follower`` with Tian's probe in each of the four loops of the
-       extracted core, one loop at a time, CI run: 69.1 deg at worst
-       (ff_3v6_m20C), A2 loop GBW 251 kHz there. ``core_loops`` of
-       ``signoff/core.toml`` gives the same 69.1 deg.
+       extracted core, one loop at a time, CI run: 68.6 deg at worst
+       (ff_3v6_m20C), A2 loop GBW 252 kHz there. ``core_loops`` of
+       ``signoff/core.toml`` gives the same 68.6 deg.
    * - DR8
      - VDDD absent, VDDA late or a VDDA dip leave enables undefined or READY
        high without a running analog side.
@@ -117,16 +122,16 @@ that run. A case whose run is not built yet says so.
      - reliability
      - VDDA-domain logic on VDDL, one diode below VDDA.
      - ``top`` and ``powerdown`` print the largest enable-line voltage, CI
-       run: 2.99 V active at ff_3v6_m20C, 3.05 V in power-down at
-       ff_3v6_m20C, 85 C.
+       run: 3.14 V through the wake-up at ff_3v6_m20C, 3.26 V in
+       power-down at ff_3v6_m20C, 85 C, against the 3.3 V rating.
    * - DR10
      - The CI CPU budget did not close.
      - CI time
      - One whole-circuit bench for wake-up, function and current; the clock
        stops once READY is high.
-     - ``doc/cpu_time.rst``: ``top`` takes 3836 s over its four corners,
-       966 s at most for one, with the routed sequencer; the clean-clone CI
-       took 44 minutes on 8 cores, held up by the typical sweep (R3-4).
+     - ``doc/cpu_time.rst``: ``top`` takes 5534 s over its four corners,
+       1440 s at most for one, with the routed sequencer and the core
+       extracted finger by finger (R4-6).
    * - DR11
      - The sign of the channel gain was undefined.
      - breaks a locked row as worded
@@ -163,13 +168,13 @@ that run. A case whose run is not built yet says so.
        21 mV low at pH 4.01.
      - wrong figures
      - Transient fallback switched off (``optran``); every DC bench seeds
-       Newton with the node voltages of a 10 us power-up and then solves
+       Newton with the node voltages of a 10 us power-up (first 40 us) and then solves
        the operating point by Newton (``benches/equilibrium.ngs``); sweeps
        continue from that point
        (``doc/notes/dc-operating-points.md``). The note that blamed Is1
        headroom was withdrawn.
      - CI run: no DC bench log holds a transient operating point; gain and
-       linearity met at ss_3v0_m20C (0.99995, 0.0008 mV). The case
+       linearity met at ss_3v0_m20C (0.99995, 0.00085 mV). The case
        ``offset_no_equilibrium`` of ``tests/run.tcl``, a stand-in that
        cannot converge, makes the offset bench print no figure.
    * - R3-2
@@ -213,9 +218,9 @@ that run. A case whose run is not built yet says so.
      - stretch row
      - SETTLE is 26 cycles, 1.5 times the slowest settling
        (``doc/notes/seq-settle-count.md``).
-     - ``top`` prints settle_us beside wake_us, CI run: settling 10.9 to
-       17.3 us (ss_3v0_85C), wake 34.5 us at every corner. The stretch row
-       is printed as missed.
+     - ``top`` prints settle_us beside wake_us, CI run: wake 34.5 to
+       36.5 us, slowest at ss_3v0_m20C. The stretch row is printed as
+       missed.
    * - R3-6
      - The drift budget missed the temperature swing of the Vds
        coefficient.
@@ -223,7 +228,7 @@ that run. A case whose run is not built yet says so.
      - Each block's share measured (``doc/offset_shares.rst``); the
        largest shares, the vi_conv mirrors and Is2, were enlarged.
      - ``drift`` on 30 samples at tt_3v3_27C, ss_3v0_85C and ff_3v6_m20C,
-       CI run: -0.74 to +0.94 mV, worst at ff_3v6_m20C.
+       CI run: -0.63 to +1.01 mV, worst at ff_3v6_m20C.
    * - R3-7
      - A fast 3.6 to 3.0 V step inside the range could disturb IOUT while
        READY is rightly high.
@@ -248,3 +253,88 @@ that run. A case whose run is not built yet says so.
        whole sequence, with no failure. The same bench fails 13 of its
        checks with ``seq_no_async_clear.patch`` applied, and the planted
        fault ``seq_ready_wrong_bit.patch`` fails it in CI.
+   * - R4-1
+     - bias_ok rose at about a quarter of the Is2 current, and the CLK
+       range was a ratio, not a run.
+     - wrong output flagged valid
+     - The detector is a stack of two 9.375/9.5 um gates on the Is2 gate
+       line, one finger of an Is2 unit, against 90 % of a unit finger's
+       current from the same reference; the start-up boost stops with it.
+       CLK range 0.8 to 1.25 MHz.
+     - ``bias`` prints the Is2 fraction at the rise of bias_ok as a row of
+       the project's own, CI run: 0.966 to 0.982 at tt and both slow
+       corners, 1.119 at ff_3v6_m20C, where the boost carries Is2 past its
+       final value before bias_ok rises. ``make clock`` (``doc/clock.rst``,
+       outside CI) at ss_3v0_85C: 0.275 mV at READY at 1.25 MHz and a
+       44.38 us wake-up at 0.8 MHz. The 1.53 us from bias_ok to a settled
+       bias (at most, at ff_3v6_m20C) is within two cycles at 1.25 MHz.
+   * - R4-2
+     - Most matched devices lay outside the model's fitted range.
+     - wrong figures
+     - Every device inside it, at the same W/L and area: series stacks of
+       gates of at most 10 um and fingers of at most 10 um
+       (``doc/notes/core-model-range.md``,
+       ``doc/notes/vi_conv-model-range.md``,
+       ``doc/notes/bias_gen-settled-bias-ok.md``); the core redrawn, now
+       517.2 x 834.2 um.
+     - ``make devices`` (``scripts/device_range.tcl``) in CI on every leaf
+       netlist and on the core extracted by the sign-off run, with its
+       known-answer cases in ``tests/devices.tcl``: no device out of
+       range. DRC, LVS and ``scripts/rules.tcl`` clean on the new core.
+       Every row re-run in the CI run; the moves are in
+       ``doc/notes/rows-after-model-range.md``.
+   * - R4-3
+     - The start-up bench could not see a bias that settles to the wrong
+       current.
+     - wrong figures
+     - Each end current is compared with the Newton equilibrium of the same
+       deck; a start-up time is printed only within 0.1 % of it and after
+       bias_ok has risen.
+     - ``tests/bias.tcl``: a stand-in that settles 4.9 % low prints no
+       start-up time, a good one prints 2.30 us. CI run: every end current
+       within 0.001 % of its equilibrium; the planted Is2 master-leg fault
+       leaves bias_ok low at all four corners (``signoff sim`` of the
+       patched copy) and fails spec:startup in the CI run.
+   * - R4-4
+     - The power-down current was never measured after leaving READY.
+     - breaks a locked row
+     - The bench enters power-down 10 us after READY. Every PMOS gate line
+       of bias_gen, vi_conv and the followers has a 1/1 um PMOS pull-up to
+       VDDA, gated by ``pd_drive``, which swings from VDDA down to about a
+       PMOS threshold over a rail two NMOS diodes above VSS
+       (``doc/notes/pd_pullup-drive.md``).
+     - ``powerdown`` at ff_3v6_m20C, 85 C, CI run: 63.5 nA 10 to 20 us
+       after the entry (project row, at most 200 nA) and 53.7 nA 40 to
+       50 us after it (supply_pd), against 1471.9 and 360.7 nA without the
+       pull-ups. Largest pull-up gate voltage 2.37 V in power-down and
+       1.93 V through the wake-up, 3.26 V in the drive (VDDL on its
+       inputs).
+   * - R4-5
+     - The review table still showed stale results.
+     - wrong record
+     - Each row regenerated by hand from the log of the run that it names.
+     - This table.
+   * - R4-6
+     - The long transients started last, and CI took 45 minutes.
+     - CI time
+     - The lock lists the whole-circuit rows first; the tests, rule checks
+       and both sign-off runs go side by side; the top and sweep schedules
+       and the seeding power-up's step were shortened.
+     - Not met: the clean-clone CI took 50 minutes on 8 cores with about
+       21600 s of benches (``doc/cpu_time.rst``), because the core
+       extracted finger by finger has 1058 transistors instead of 380.
+       Listed in ``signoff/pending`` (ci_time).
+   * - R4-7
+     - The flow needed FLOW_HOME from the environment.
+     - bench cannot run
+     - ``flow/run.tcl`` sets and passes on the fallback; it also drops a
+       parallel make's jobserver (``doc/notes/flow-parallel-make.md``).
+     - ``signoff sim signoff/amiph.toml flow`` with FLOW_HOME unset:
+       setup slack 4.83 ns, hold slack 0.153 ns, no violation.
+   * - R4-8
+     - The project's own rule checks re-implement a layout engine.
+     - maintenance
+     - Left for the drawing of the whole macro, when the checks move to
+       KLayout's region engine.
+     - Not built yet; ``scripts/rules.tcl`` still runs in CI, clean on the
+       new core.

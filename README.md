@@ -32,9 +32,9 @@ sequencer on a switched 1.2 V domain brings it out of power-down.
 
 The datasheet is `doc/datasheet.rst`, which `make test` generates from the
 sign-off runs, with every figure's source and run. The table below gives
-each row of the specification as the CI run of this revision left it:
-`signoff run signoff/amiph.toml`, whole, made by `.ci/run` on a clean
-clone, on 8 cores. In that run the two channels are the drawn core
+each row of the specification as the clean-clone CI run of this circuit
+left it: `signoff run signoff/amiph.toml`, whole, made by `.ci/run` on 8
+cores. In that run the two channels are the drawn core
 (`layout/core.tcl`), extracted with its wiring capacitance, every other
 analog block is its transistor-level xschem schematic, and the sequencer
 is its routed sg13g2_stdcell netlist in transistors. The model row comes
@@ -43,27 +43,40 @@ the RTL and the model, and the flow rows from the routed sequencer.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
-| offset | 3 sigma within 6 mV | mean 0.17 mV, sigma 0.99 mV, 3 sigma -2.81 to +3.15 mV, 100 samples | tt_3v3_27C | met |
-| offset_stretch | 3 sigma within 3 mV | +3.15 mV | tt_3v3_27C | missed (stretch) |
-| drift | within 2 mV | 0.00021 to 0.00035 mV | tt, ss_3v0_85C, ff_3v6_m20C | met |
-| drift_mismatch | within 2 mV, every sample | -0.74 to +0.95 mV over 30 samples at each | tt, ss_3v0_85C, ff_3v6_m20C | met |
-| gain | 0.99 to 1.01 | 0.99994 to 0.99995 | all four | met |
-| linearity | at most 0.5 mV | 0.0017 mV at worst | all four | met |
+| offset | 3 sigma within 6 mV | mean 0.015 mV, 3 sigma -2.68 to +2.71 mV, 100 samples | tt_3v3_27C | met |
+| offset_stretch | 3 sigma within 3 mV | +2.71 mV | tt_3v3_27C | met (stretch) |
+| drift | within 2 mV | 0.00003 to 0.00023 mV | tt, ss_3v0_85C, ff_3v6_m20C | met |
+| drift_mismatch | within 2 mV, every sample | -0.63 to +1.01 mV over 30 samples at each | tt, ss_3v0_85C, ff_3v6_m20C | met |
+| gain | 0.99 to 1.01 | 0.99993 to 0.99995 | all four | met |
+| linearity | at most 0.5 mV | 0.0014 mV at worst | all four | met |
 | gm | 40 to 60 uS | 45.1 to 57.1 uS | all four | met |
-| stability | at least 45 deg | 69.2 deg at worst of four loops | all four | met |
-| startup | at most 5 us | 3.39 to 4.61 us | all four | met |
-| wake | at most 50 us | 34.51 us at every corner | all four | met |
-| wake_settled | within 1 mV | -0.0001 to +0.0813 mV | all four | met |
-| wake_stretch | at most 20 us | 34.51 us | all four | missed (stretch) |
-| supply_active | at most 0.8 mA | 0.621 mA | tt_3v3_27C | met |
-| supply_pd | at most 200 nA | 81.9 nA (VDDA 80.6 nA, VDDD 1.26 nA) | ff_3v6_m20C, 85 C | met |
-| function_tt | 1.0 to 1.5 uA/pH | 1.2603 uA/pH | tt_3v3_27C | met |
-| function | 1.0 to 1.5 uA/pH | 1.126 to 1.425 uA/pH | all four | met |
-| model | within 2 % | +0.030 to +0.046 % (model against transistors) | all four | met |
+| stability | at least 45 deg | 68.6 deg at worst of four loops | all four | met |
+| startup | at most 5 us | 3.29 to 4.77 us | all four | met |
+| wake | at most 50 us | 34.5 to 36.5 us | all four | met |
+| wake_settled | within 1 mV | 0.0004 to 0.0763 mV | all four | met |
+| wake_stretch | at most 20 us | 36.5 us | all four | missed (stretch) |
+| supply_active | at most 0.8 mA | 0.6205 mA | tt_3v3_27C | met |
+| supply_pd | at most 200 nA | 53.7 nA 40 to 50 us after entry from READY (VDDA 52.5 nA, VDDD 1.26 nA) | ff_3v6_m20C, 85 C | met |
+| function_tt | 1.0 to 1.5 uA/pH | 1.2606 uA/pH | tt_3v3_27C | met |
+| function | 1.0 to 1.5 uA/pH | 1.123 to 1.425 uA/pH | all four | met |
+| model | within 2 % | +0.028 to +0.046 % (model against transistors) | all four | met |
 | logic | no failure | 0 failures | RTL | met |
-| flow_setup | slack at least 0 | 4.83 ns | slow and fast, 5 % derate | met |
-| flow_hold | slack at least 0 | 0.153 ns | slow and fast, 5 % derate | met |
-| flow_route | no violation | 0 | routed | met |
+| flow_setup | slack at least 0 | 4.83 ns | slow and fast, 5 % derate | met (see below) |
+| flow_hold | slack at least 0 | 0.153 ns | slow and fast, 5 % derate | met (see below) |
+| flow_route | no violation | 0 | routed | met (see below) |
+
+The project's own rows of the same run are met as well: Is2 at the rise
+of bias_ok 0.966 to 1.119 of its final value (at least 0.9), the
+power-down current 10 to 20 us after the entry 63.5 nA (at most 200 nA),
+and the largest gate voltage of the power-down pull-ups and their drive
+2.37 and 3.26 V (at most 3.3 V). In that run the flow bench stopped,
+because the parallel `make test` handed its jobserver down to the stock
+flow; with `flow/run.tcl` now clearing it, the same flow gives the slacks
+above (`doc/notes/flow-parallel-make.md`), and the run of the final
+revision is the one that CI makes. The core configuration of that run
+missed the pull-up drive in its includes, and passed once it was added.
+Every MOS device of every leaf netlist and of the extracted core lies
+inside the kit's fitted model range (`make devices`).
 
 No DC bench log of that run holds a transient operating point: every DC
 operating point is found by Newton from a settled power-up
@@ -77,7 +90,8 @@ spacings (`scripts/rules.tcl`) passes on the same GDS.
 
 Four planted faults are caught in that run, each a patch in
 `tests/faults/` applied to a copy. The Is2 master leg drawn at one
-device slows the bias start-up and fails spec:startup, the degeneration
+device leaves bias_ok low, so the bias bench prints no start-up time at
+any corner and spec:startup fails, the degeneration
 resistor of vi_conv drawn at half its length moves Gm (and the model's
 IOUT per pH with it) and fails spec:gm, READY decoded from the wrong
 state bit fails spec:logic, and one Is2 unit's source left open in the
@@ -87,7 +101,9 @@ The supply faults (VDDD absent, VDDA absent, dips to 2.0 and 1.5 V with
 the clock stopped, and a 3.6 to 3.0 V step) are run outside CI by `make
 order`, one slow VDDA fall by `make slew`, and the crossing corners by
 `make crossings`; their results are in `doc/order.rst` and
-`doc/crossings.rst`. With the clock stopped in READY, a dip clears READY
+`doc/crossings.rst`, from the revision before every device was brought
+inside the model range. The ends of the CLK range are run by `make
+clock` on this circuit (`doc/clock.rst`). With the clock stopped in READY, a dip clears READY
 within half a microsecond and READY returns only after a whole new
 sequence. IOUT holds 1 mV while READY is high only for VDDA falls of at
 most 0.05 V/us, which the datasheet states (0.60 and 0.71 mV at the
@@ -106,11 +122,10 @@ make test   # the whole of CI: own tests, rule checks, signoff run on both confi
 ```
 
 `.ci/run` installs what it uses (Debian's gnuplot-nox, tcl and patch) and
-runs both. A clean-clone run with nothing else running took 44 minutes
-on 8 cores, over the 30-minute aim, because the typical sweep alone takes
-30 minutes; the clean-clone run of this revision took 61 minutes because
-`make slew` shared the machine with it for half an hour
-(`doc/cpu_time.rst`).
+runs both. A clean-clone run on 8 cores took 50 minutes, over the
+30-minute aim, with about 21600 s of benches, because the extracted core
+now holds every finger of at most 10 um as a transistor of its own and the
+typical sweep alone takes 45 minutes (`doc/cpu_time.rst`, `signoff/pending`).
 
 ## 3 Tools
 
@@ -144,7 +159,7 @@ The macro's ports are those of `spice/amiph.sp`.
 | NIT_D, NIT_S | analog | VDDA | nitride sensor drain (driven by A2) and source |
 | OXI_D, OXI_S | analog | VDDA | oxide sensor drain and source |
 | IOUT | analog out | VDDA | output current into a 1.5 V virtual ground, rising with pH |
-| CLK | in | VDDD | 1 MHz sequencer clock, may stop once READY is high |
+| CLK | in | VDDD | sequencer clock, 0.8 to 1.25 MHz, may stop once READY is high |
 | RST_N | in | VDDD | asynchronous reset, active low |
 | PD | in | VDDD | power-down request, active high |
 | READY | out | VDDD | output valid, low in power-down |
@@ -157,15 +172,16 @@ The leaf cells have the following ports. Enables come in pairs (EN, ENB) from
 
 | Cell | Ports | Function |
 |---|---|---|
-| bias_gen | VDDA VSS EN ENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4 IBVI BIAS_OKB | beta multiplier with start-up, flat family for the Is1 and Is2 gate lines, constant-gm sinks of 5 uA (followers) and 10 uA (vi_conv), open-drain bias_ok |
+| bias_gen | VDDA VSS EN ENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4 IBVI BIAS_OKB PULLUP_GATE | beta multiplier with start-up, flat family for the Is1 and Is2 gate lines, constant-gm sinks of 5 uA (followers) and 10 uA (vi_conv), open-drain bias_ok once an Is2 replica carries 90 % of its current |
 | vds_source | VDDA VP1 VP1C A S VSS | cascode PMOS Is1 of 20 uA and Rset of 20 kOhm rppd; VSS is the resistors' substrate |
 | sink_is2 | S VN2 VN2C VSS | low-voltage cascode NMOS Is2 of 55 uA |
-| follower_amp | VDDA VSS EN ENB IB INP INN OUT | A2, two-stage follower with a 120 uA output stage for the sensor drain |
-| follower_buf | VDDA VSS EN ENB IB INP INN OUT | A1, the same input stage with a 50 uA output stage |
-| vi_conv | VDDA VSS EN ENB IB INP INN IOUT | degenerated PMOS pair, IOUT = Gm (INP - INN), Gm 50 uS |
+| follower_amp | VDDA VSS EN ENB IB INP INN OUT PULLUP_GATE | A2, two-stage follower with a 120 uA output stage for the sensor drain |
+| follower_buf | VDDA VSS EN ENB IB INP INN OUT PULLUP_GATE | A1, the same input stage with a 50 uA output stage |
+| vi_conv | VDDA VSS EN ENB IB INP INN IOUT PULLUP_GATE | degenerated PMOS pair, IOUT = Gm (INP - INN), Gm 50 uS |
+| pd_drive | VDDA VSS EN ENB PULLUP_GATE | gate of the power-down pull-ups of every PMOS gate line, from VDDA down to a clamped low level, so no gate sees more than 3.3 V |
 | level_shift | VDDA VDDS VSS IN EN ENB | latch-free VDDS to VDDA shifter, disabled while IN is low or VDDS absent |
 | pd_switch | VDDD VDDS VSS PD READY POR_N BIAS_OKB | VDDS header, READY clamp, power-on clear, bias_ok pull-up |
-| core | VDDA VSS EN ENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4 NIT_D NIT_FB NIT_S OXI_D OXI_FB OXI_S VN VN_FB VO VO_FB | both channels, drawn as one common-centroid cell; the FB ports are the followers' inverting inputs, which the level above ties to the pin that each loop must hold |
+| core | VDDA VSS EN ENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4 NIT_D NIT_FB NIT_S OXI_D OXI_FB OXI_S VN VN_FB VO VO_FB PULLUP_GATE | both channels, drawn as one common-centroid cell; the FB ports are the followers' inverting inputs, which the level above ties to the pin that each loop must hold |
 | seq | clk rst_n pd por_n bias_ok_n bias_en fol_en ready VDD VSS | wake-up sequencer, the routed sg13g2_stdcell netlist written by `scripts/routed_seq.tcl` from the flow's result, with each net's capacitance from OpenRCX |
 
 The sequencer moves through OFF, BIAS (bias_en), SETTLE (fol_en) and READY.
@@ -175,7 +191,8 @@ bias_ok is high, and SETTLE lasts 26 cycles, 1.5 times the slowest settling
 (17.3 us at ss_3v0_85C). A fall of bias_ok in SETTLE or READY clears READY
 at once, without a clock edge, and sends the sequence back to OFF, so the
 clock may stop once READY is high. With the 1 MHz clock READY follows the
-PD release by 34.5 us.
+PD release by 34.5 us. The CLK range, 0.8 to 1.25 MHz, comes from top runs
+at both ends at ss_3v0_85C (`make clock`, `doc/clock.rst`).
 
 bias_ok falls whenever VDDA is too low for the channels to hold IOUT
 within 1 mV. A comparator in bias_gen sets (VDDA - Vsg) across 1.56 MOhm of
@@ -195,15 +212,15 @@ Section 6 of the datasheet gives its equation and use.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: bias_gen, vds_source, sink_is2, follower_amp (A2), follower_buf (A1), vi_conv, level_shift, pd_switch |
+| `xschem/` | leaf cells: bias_gen, vds_source, sink_is2, follower_amp (A2), follower_buf (A1), vi_conv, level_shift, pd_switch, pd_drive |
 | `spice/` | channel, core (two channels, the drawn cell's schematic), amiph |
 | `layout/` | `core.tcl`, the Magic script of the common-centroid core, and its KLayout helpers |
 | `rtl/` | the wake-up sequencer `seq` |
 | `model/` | the real-number model `amiph.sv`, the sensor model `isfet.sv` and the model bench's Icarus testbench |
 | `flow/` | the stock OpenROAD flow's configuration and constraints for `seq`, and `run.tcl`, which runs and times it |
 | `benches/` | one ngspice deck per bench, the sensor fixture `isfet.sp`, the DC fixture `readout.sp`, and the command benches `model.tcl` and `logic.tcl` with their decks and testbenches |
-| `scripts/` | sequencer synthesis and its SPICE writer, the datasheet generator and plots, and the project's measurement of LU.b and the wide-line spacings |
+| `scripts/` | sequencer synthesis and its SPICE writer, the datasheet generator and plots, the project's measurement of LU.b and the wide-line spacings, and the device range check |
 | `signoff/` | configurations of the macro and of the drawn core, the locked limits and the pending list |
-| `runs/` | configurations run once outside CI: the crossing corners and the supply faults |
+| `runs/` | configurations run once outside CI: the crossing corners, the supply faults and the ends of the CLK range |
 | `tests/` | tests of the benches' own measurements, with stand-in circuits in `tests/cases/`, the sequencer bench, the rule tests and the planted faults in `tests/faults/` |
 | `doc/` | datasheet (`datasheet.rst`, generated from `datasheet.rst.in` by `make test`), design review, CPU time, offset shares, crossings, supply faults, design notes, plots |
