@@ -228,6 +228,60 @@ expect powerdown_never $text {
 }
 
 # ----------------------------------------------------------------------------
+# bias bench: a bias that settles in one time constant
+# ----------------------------------------------------------------------------
+set text [run_bench bias_settles benches/bias.sp tests/cases/bias_settles.sp]
+expect bias_settles $text {
+    start_us                  2.302585  0.01
+    end_off_equilibrium_pct   0         1e-3
+    is2_fraction_at_ok#0      0.9       2e-3
+    is2_fraction_at_ok#1      0.9       2e-3
+    rset_drop_v#0             0.4       1e-4
+    rset_drop_v#1             0.4       1e-4
+    is2_less_is1_ua#0         35        0.01
+    is2_less_is1_ua#1         35        0.01
+    ibf_ua                    5         1e-3
+    ibvi_ua                   10        1e-3
+    active_ua                 60        0.01
+}
+report "bias settles by Newton from the seed" \
+    [expr {![regexp {Transient op|could not be simulated} $text]}] "no Newton operating point"
+
+# ----------------------------------------------------------------------------
+# A bias still 5 % under its equilibrium prints no start-up time
+# ----------------------------------------------------------------------------
+set text [run_bench bias_settles_low benches/bias.sp tests/cases/bias_settles_low.sp]
+expect bias_settles_low $text {
+    start_us                  missing   0
+    end_off_equilibrium_pct   4.8976    0.01
+    is2_fraction_at_ok#0      0.946349  2e-3
+    is2_less_is1_ua#0         33.2858   0.02
+}
+
+# ----------------------------------------------------------------------------
+# A settled bias whose bias_ok never rises prints no start-up time
+# ----------------------------------------------------------------------------
+set text [run_bench bias_no_ok benches/bias.sp tests/cases/bias_no_ok.sp]
+expect bias_no_ok $text {
+    start_us                  missing   0
+    is2_fraction_at_ok        missing   0
+    end_off_equilibrium_pct   0         1e-3
+    active_ua                 60        0.01
+}
+
+# ----------------------------------------------------------------------------
+# Garbled and missing inputs print nothing
+# ----------------------------------------------------------------------------
+foreach {name standin} {garbled tests/cases/bias_garbled.sp missing tests/cases/no_such_file.sp} {
+    set text [run_bench bias_$name benches/bias.sp $standin]
+    expect bias_$name $text {
+        start_us             missing  0
+        is2_fraction_at_ok   missing  0
+        active_ua            missing  0
+    }
+}
+
+# ----------------------------------------------------------------------------
 # order bench: supply faults, READY during dips, excursion while READY is high
 # ----------------------------------------------------------------------------
 # The two stand-ins differ only in the order of the spikes within each dip.
@@ -310,7 +364,6 @@ source tests/model.tcl
 source [file join [file dirname [info script]] flow.tcl]
 source tests/logic.tcl
 source tests/devices.tcl
-source tests/bias.tcl
 
 # ----------------------------------------------------------------------------
 # Datasheet figures
