@@ -290,8 +290,9 @@ that run. A case whose run is not built yet says so.
      - Each end current is compared with the Newton equilibrium of the same
        deck; a start-up time is printed only within 0.1 % of it and after
        bias_ok has risen.
-     - ``tests/run.tcl``, case bias_settles_low: a stand-in that settles 4.9 % low prints no
-       start-up time, a good one prints 2.30 us. CI run: every end current
+     - ``tests/run.tcl``, case bias_settles_low: a stand-in that settles
+       4.9 % low prints no start-up time, and bias_settles, a good one,
+       prints 2.30 us. CI run: every end current
        within 0.001 % of its equilibrium; the planted Is2 master-leg fault
        leaves bias_ok low at all four corners (``signoff sim`` of the
        patched copy) and fails spec:startup in the CI run.
