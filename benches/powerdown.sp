@@ -50,52 +50,27 @@ let entry_after_ready = (t_entry - t_ready) * 1e6
 echo "entry_after_ready_us = $&entry_after_ready"
 
 * both supplies in 10 us windows after the entry; the last is pd_na
-let from = t_entry
-let to = from + 10e-6
-meas tran ia avg i(vdda) from=$&from to=$&to
-meas tran id avg i(vddd) from=$&from to=$&to
-let window = -(ia + id) * 1e9
-echo "pd_0us_na = $&window"
-
-let from = t_entry + 10e-6
-let to = from + 10e-6
-meas tran ia avg i(vdda) from=$&from to=$&to
-meas tran id avg i(vddd) from=$&from to=$&to
-let window = -(ia + id) * 1e9
-echo "pd_10us_na = $&window"
-
-let from = t_entry + 20e-6
-let to = from + 10e-6
-meas tran ia avg i(vdda) from=$&from to=$&to
-meas tran id avg i(vddd) from=$&from to=$&to
-let window = -(ia + id) * 1e9
-echo "pd_20us_na = $&window"
-
-let from = t_entry + 30e-6
-let to = from + 10e-6
-meas tran ia avg i(vdda) from=$&from to=$&to
-meas tran id avg i(vddd) from=$&from to=$&to
-let window = -(ia + id) * 1e9
-echo "pd_30us_na = $&window"
-
-let from = t_entry + 40e-6
-let to = from + 10e-6
-meas tran ia avg i(vdda) from=$&from to=$&to
-meas tran id avg i(vddd) from=$&from to=$&to
-let window = -(ia + id) * 1e9
-echo "pd_40us_na = $&window"
-let pd_total = window
+let start = 0
+foreach name pd_0us_na pd_10us_na pd_20us_na pd_30us_na pd_40us_na
+  let from = t_entry + start
+  let to = from + 10e-6
+  meas tran ia avg i(vdda) from=$&from to=$&to
+  meas tran id avg i(vddd) from=$&from to=$&to
+  let pd_total = -(ia + id) * 1e9
+  echo "$name = $&pd_total"
+  let start = start + 10e-6
+end
 let ia_na = -ia * 1e9
 let id_na = -id * 1e9
-
-let last_from = t_entry + 40e-6
-meas tran io avg i(viout) from=$&last_from to=$&to
+meas tran io avg i(viout) from=$&from to=$&to
 let io_na = io * 1e9
 echo "pd_na = $&pd_total"
 echo "ipd_vdda_na = $&ia_na"
 echo "ipd_vddd_na = $&id_na"
 echo "iout_pd_na = $&io_na"
-meas tran ready_max max v(ready) from=$&t_entry to=$&to
+* READY once PD has cleared it, 1 us after the entry
+let ready_from = t_entry + 1e-6
+meas tran ready_max max v(ready) from=$&ready_from to=$&to
 echo "ready_pd_v = $&ready_max"
 
 * largest HV gate voltage on the enable lines

@@ -219,6 +219,8 @@ expect powerdown_windows $text {
     pd_40us_na            102      0.1
     pd_na                 102      0.1
     ipd_vddd_na           2        1e-3
+    iout_pd_na            0        1e-6
+    ready_pd_v            0        1e-6
     hv_gate_max_v         3.10     1e-6
 }
 set text [run_bench powerdown_never benches/powerdown.sp tests/cases/amiph_powerdown_never.sp]
