@@ -1,4 +1,4 @@
-* drift: input-referred differential output from -20 to 85 C, reference held
+* drift: input-referred differential output from -20 to 85 C, reference held, untrimmed and after the trim search
 .include benches/readout.sp
 
 Vdda    vdda 0 dc {vdd} pwl(0 0 2u {vdd})
@@ -7,8 +7,17 @@ Vphn    phn  0 7
 Vpho    pho  0 7
 Vvg     vg   0 1.5
 Viout   iout vg 0
-Xro     vdda vdds 0 ref phn pho iout vn vo ns os nd od vn2 vn2c readout
+Xro     vdda vdds 0 ref phn pho iout vn vo ns os nd od vn2 vn2c t0 t1 t2 t3 t4 t5
++       readout
 Xref    ref reftrim
+
+* trim word, two's complement, T = 0
+Vt0     t0 0 0
+Vt1     t1 0 0
+Vt2     t2 0 0
+Vt3     t3 0 0
+Vt4     t4 0 0
+Vt5     t5 0 0
 
 .control
 * reference found at 27 C, then held
@@ -22,8 +31,16 @@ source benches/servo.ngs
 op
 let vref = v(ref)
 set vref = "$&vref"
+let trim_level = v(vdds)
+set trim_high = "$&trim_level"
 alter v.xref.vuse dc = 0
 alter v.xref.vtrim dc = $vref
+
+* trim search at 27 C, kept for the trimmed ends below
+source benches/search.ngs
+set trim_kept_code = $trim_code
+set trim_code = 32
+source benches/trim_word.ngs
 
 * Each end is reached by continuation in temperature from 27 C, with the
 * nitride threshold at pH 7 and 7.1 at every step; the last two points give
@@ -51,6 +68,22 @@ set cold_check = "$&cold_check"
 option temp = 85
 op
 let hot_check = (i(viout) - $hot0) * 1e9
+set hot_check = "$&hot_check"
+
+* both ends again with the word found at 27 C
+set trim_code = $trim_kept_code
+source benches/trim_word.ngs
+option temp = 27
+dc vphn 7 7.1 0.1 temp 27 -20 -4.7
+let last = length(i(viout)) - 1
+let trim_cold0 = i(viout)[last - 1]
+let trim_cold = trim_cold0 / ((i(viout)[last] - trim_cold0) / 5.5m)
+set trim_cold = "$&trim_cold"
+dc vphn 7 7.1 0.1 temp 27 85 5.8
+let last = length(i(viout)) - 1
+let trim_hot0 = i(viout)[last - 1]
+let trim_hot = trim_hot0 / ((i(viout)[last] - trim_hot0) / 5.5m)
+set trim_hot = "$&trim_hot"
 
 let drift = ($hot - $cold) * 1000
 let cold_mv = $cold * 1000
@@ -60,6 +93,15 @@ echo "diff_cold_mv = $&cold_mv"
 echo "diff_hot_mv = $&hot_mv"
 echo "vref_v = $vref"
 echo "cold_check_na = $cold_check"
-echo "hot_check_na = $&hot_check"
+echo "hot_check_na = $hot_check"
+let trim_drift = ($trim_hot - $trim_cold) * 1000
+let trim_cold_mv = $trim_cold * 1000
+let trim_hot_mv = $trim_hot * 1000
+let trim_word = $trim_kept_code - 32
+echo "trim_drift_mv = $&trim_drift"
+echo "trim_cold_mv = $&trim_cold_mv"
+echo "trim_hot_mv = $&trim_hot_mv"
+echo "drift_trim_word = $&trim_word"
+echo "drift_trim_fail = $trim_fail"
 .endc
 .end

@@ -1,4 +1,4 @@
-* offset: input-referred differential offset with identical sensors
+* offset: input-referred differential offset with identical sensors, untrimmed and after the trim search
 .include benches/readout.sp
 
 Vdda    vdda 0 dc {vdd} pwl(0 0 2u {vdd})
@@ -7,8 +7,17 @@ Vphn    phn  0 7
 Vpho    pho  0 7
 Vvg     vg   0 1.5
 Viout   iout vg 0
-Xro     vdda vdds 0 ref phn pho iout vn vo ns os nd od vn2 vn2c readout
+Xro     vdda vdds 0 ref phn pho iout vn vo ns os nd od vn2 vn2c t0 t1 t2 t3 t4 t5
++       readout
 Xref    ref reftrim
+
+* trim word, two's complement, T = 0
+Vt0     t0 0 0
+Vt1     t1 0 0
+Vt2     t2 0 0
+Vt3     t3 0 0
+Vt4     t4 0 0
+Vt5     t5 0 0
 
 .control
 source benches/equilibrium.ngs
@@ -20,6 +29,8 @@ echo "source_nit_v = $&v(ns)"
 echo "source_oxi_v = $&v(os)"
 let iout0 = i(viout)
 set iout0 = "$&iout0"
+let trim_level = v(vdds)
+set trim_high = "$&trim_level"
 
 * the nitride threshold moved by 5.5 mV
 alter vphn dc = 7.1
@@ -27,7 +38,32 @@ op
 let sens = (i(viout) - $iout0) / 5.5m
 let offset = $iout0 / sens * 1000
 let sens_us = sens * 1e6
+set sens = "$&sens"
 echo "offset_mv = $&offset"
 echo "sens_us = $&sens_us"
+
+* trim search and the offset left after it
+alter vphn dc = 7
+source benches/search.ngs
+let trim_offset = i(viout) / $sens * 1000
+let trim_word = $trim_code - 32
+echo "trim_offset_mv = $&trim_offset"
+echo "trim_word = $&trim_word"
+echo "trim_fail = $trim_fail"
+
+* steps at the carries into the two upper bits
+foreach trim_low 15 31 47
+  set trim_code = $trim_low
+  source benches/trim_word.ngs
+  op
+  let carry_low = i(viout)
+  set carry_low = "$&carry_low"
+  let trim_next = $trim_low + 1
+  set trim_code = "$&trim_next"
+  source benches/trim_word.ngs
+  op
+  let carry_step = (i(viout) - $carry_low) / $sens * 1000
+  echo "carry_step_mv = $&carry_step"
+end
 .endc
 .end

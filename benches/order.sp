@@ -4,6 +4,8 @@
 * ============================================================================
 .include spice/amiph.sp
 .include benches/isfet.sp
+.include benches/trim_in.inc
+.param trim_in = 0
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -44,7 +46,9 @@ Xso     oxi_d oxi_s ref ph isfet_oxi
 Bvg     vg    0 V = min(1.5, V(vdda))
 Viout   iout  vg 0
 
-Xdut    vdda vddd 0 nit_d nit_s oxi_d oxi_s iout clk rst pd ready amiph
+Xdut    vdda vddd 0 nit_d nit_s oxi_d oxi_s iout clk rst pd ready
++       cal sign trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5
++       trim_out0 trim_out1 trim_out2 trim_out3 trim_out4 trim_out5 cal_fail amiph
 
 * The sequencer's PSP103 transistors lose Newton at sharp clock edges under
 * the project's gear settings (doc/notes/seq-transient-nan.md), so the

@@ -1,6 +1,8 @@
 * sweep: amiph over the five pH buffers with a power-down cycle
 .include spice/amiph.sp
 .include benches/isfet.sp
+.include benches/trim_in.inc
+.param trim_in = 0
 
 * supplies ramp up from zero in 2 us; the run starts from all nodes at zero
 * (uic), a real power-up, because the power-down operating point of the
@@ -28,7 +30,9 @@ Xso     oxi_d oxi_s ref ph isfet_oxi
 Vvg     vg 0 1.5
 Viout   iout vg 0
 
-Xdut    vdda vddd 0 nit_d nit_s oxi_d oxi_s iout clk rst pd ready amiph
+Xdut    vdda vddd 0 nit_d nit_s oxi_d oxi_s iout clk rst pd ready
++       cal sign trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5
++       trim_out0 trim_out1 trim_out2 trim_out3 trim_out4 trim_out5 cal_fail amiph
 
 * The sequencer's PSP103 transistors lose Newton at sharp clock edges under
 * the project's gear settings (doc/notes/seq-transient-nan.md), so the

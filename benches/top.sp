@@ -1,6 +1,11 @@
 * top: wake-up from power-down, function and active current of amiph
 .include spice/amiph.sp
 .include benches/isfet.sp
+.include benches/trim_in.inc
+
+* TRIM_IN at its low end code; the project's rows for the high end code
+* run the same deck with trim_in = 31
+.param trim_in = -32
 
 * supplies ramp up from zero in 2 us; the run starts from all nodes at zero
 * (uic), a real power-up, because the power-down operating point of the
@@ -32,7 +37,9 @@ Xso     oxi_d oxi_s ref ph isfet_oxi
 Vvg     vg 0 1.5
 Viout   iout vg 0
 
-Xdut    vdda vddd 0 nit_d nit_s oxi_d oxi_s iout clk rst pd ready amiph
+Xdut    vdda vddd 0 nit_d nit_s oxi_d oxi_s iout clk rst pd ready
++       cal sign trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5
++       trim_out0 trim_out1 trim_out2 trim_out3 trim_out4 trim_out5 cal_fail amiph
 
 * The sequencer's PSP103 transistors lose Newton at sharp clock edges under
 * the project's gear settings (doc/notes/seq-transient-nan.md), so the
@@ -83,9 +90,9 @@ echo "active_ma = $&active"
 echo "ivdda_ma = $&ia_ma"
 echo "ivddd_ua = $&id_ua"
 
-* largest HV gate voltage on the enable lines, which swing rail to rail
+* largest HV gate voltage on the enable and trim lines, which swing rail to rail
 let vgmax = 0
-foreach line ben benb fen fenb
+foreach line ben benb fen fenb te0 teb0 te1 teb1 te2 teb2 te3 teb3 te4 teb4 te5 teb5
   let peak = vecmax(v(xdut.$line))
   if peak > vgmax
     let vgmax = peak

@@ -4,14 +4,31 @@
 .include core.sp
 
 .subckt amiph VDDA VDDD VSS NIT_D NIT_S OXI_D OXI_S IOUT CLK RST_N PD READY
++ CAL SIGN TRIM_IN0 TRIM_IN1 TRIM_IN2 TRIM_IN3 TRIM_IN4 TRIM_IN5
++ TRIM_OUT0 TRIM_OUT1 TRIM_OUT2 TRIM_OUT3 TRIM_OUT4 TRIM_OUT5 CAL_FAIL
 
 * switched logic supply and sequencer
 Xpd     VDDD VDDS VSS PD READY POR_N BIAS_OKB                    pd_switch
-Xseq    CLK RST_N PD POR_N BIAS_OKB BIAS_EN_S FOL_EN_S READY VDDS VSS seq
+Xseq    CLK RST_N PD POR_N BIAS_OKB CAL SIGN
++       TRIM_IN0 TRIM_IN1 TRIM_IN2 TRIM_IN3 TRIM_IN4 TRIM_IN5 BIAS_EN_S FOL_EN_S READY
++       TRIM_S0 TRIM_S1 TRIM_S2 TRIM_S3 TRIM_S4 TRIM_S5
++       TRIM_OUT0 TRIM_OUT1 TRIM_OUT2 TRIM_OUT3 TRIM_OUT4 TRIM_OUT5 CAL_FAIL VDDS VSS seq
+Xclamp  VSS PD TRIM_OUT0 TRIM_OUT1 TRIM_OUT2 TRIM_OUT3 TRIM_OUT4 TRIM_OUT5 CAL_FAIL
++                                                                out_clamp
 
 * enables into the VDDA domain
 Xlsb    VDDA VDDS VSS BIAS_EN_S BEN BENB                         level_shift
 Xlsf    VDDA VDDS VSS FOL_EN_S FEN FENB                          level_shift
+
+* trim word into the VDDA domain
+* The word is two's complement; the core takes it offset-binary, so the
+* sign bit is crossed over.
+Xlt0    VDDA VDDS VSS TRIM_S0 TE0 TEB0                           level_shift
+Xlt1    VDDA VDDS VSS TRIM_S1 TE1 TEB1                           level_shift
+Xlt2    VDDA VDDS VSS TRIM_S2 TE2 TEB2                           level_shift
+Xlt3    VDDA VDDS VSS TRIM_S3 TE3 TEB3                           level_shift
+Xlt4    VDDA VDDS VSS TRIM_S4 TE4 TEB4                           level_shift
+Xlt5    VDDA VDDS VSS TRIM_S5 TE5 TEB5                           level_shift
 
 * pull-ups of the PMOS gate lines, on in power-down
 Xdrive  VDDA VSS BEN BENB PULLUP_GATE                            pd_drive
@@ -20,7 +37,8 @@ Xdrive  VDDA VSS BEN BENB PULLUP_GATE                            pd_drive
 Xbias   VDDA VSS BEN BENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4 IBVI BIAS_OKB
 +       PULLUP_GATE                                              bias_gen
 Xcore   VDDA VSS FEN FENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4
-+       NIT_D NIT_D NIT_S OXI_D OXI_D OXI_S VN VN VO VO PULLUP_GATE  core
++       NIT_D NIT_D NIT_S OXI_D OXI_D OXI_S VN VN VO VO PULLUP_GATE
++       TE0 TE1 TE2 TE3 TE4 TEB5 TEB0 TEB1 TEB2 TEB3 TEB4 TE5    core
 Xvi     VDDA VSS FEN FENB IBVI VO VN IOUT PULLUP_GATE            vi_conv
 
 * wire loads

@@ -134,6 +134,50 @@ expect offset_missing $text {
     offset_mv      missing  0
 }
 
+# trim search: the word found, the offset left, the carry steps; offsets
+# beyond each end fail the search and leave T at zero
+set text [run_bench trim_known benches/offset.sp tests/cases/readout_trim_known.sp]
+expect trim_known $text {
+    offset_mv        0.603015  2e-4
+    trim_word       -3         0
+    trim_fail        0         0
+    trim_offset_mv  -0.150754  2e-4
+    carry_step_mv#0  0.251256  2e-4
+    carry_step_mv#1  0.251256  2e-4
+    carry_step_mv#2  0.251256  2e-4
+}
+set text [run_bench trim_carry benches/offset.sp tests/cases/readout_trim_carry.sp]
+expect trim_carry $text {
+    trim_word       -3         0
+    trim_fail        0         0
+    trim_offset_mv  -0.025126  2e-4
+    carry_step_mv#0  0.251256  2e-4
+    carry_step_mv#1  0.125628  2e-4
+    carry_step_mv#2  0.251256  2e-4
+}
+set text [run_bench trim_high benches/offset.sp tests/cases/readout_trim_high.sp]
+expect trim_high $text {
+    trim_word        0         0
+    trim_fail        1         0
+    trim_offset_mv  10.050251  2e-3
+}
+set text [run_bench trim_low benches/offset.sp tests/cases/readout_trim_low.sp]
+expect trim_low $text {
+    trim_word        0         0
+    trim_fail        1         0
+    trim_offset_mv -10.050251  2e-3
+}
+
+set text [run_bench trim_drift benches/drift.sp tests/cases/readout_trim_drift.sp]
+expect trim_drift $text {
+    drift_mv          0.083078  2e-4
+    drift_trim_word  -3         0
+    drift_trim_fail   0         0
+    trim_cold_mv     -0.191501  2e-4
+    trim_hot_mv      -0.108423  2e-4
+    trim_drift_mv     0.083078  2e-4
+}
+
 # a stand-in with no equilibrium: the operating point fails and is never
 # taken from ngspice's transient fallback
 set text [run_bench offset_no_equilibrium benches/offset.sp tests/cases/readout_no_equilibrium.sp]
@@ -188,7 +232,7 @@ expect follower_known $text [list \
 # ----------------------------------------------------------------------------
 # top and sweep benches: wake-up, error at READY, slope, currents, worst gate
 # ----------------------------------------------------------------------------
-foreach {case peak} {a 2.95 b 3.05} {
+foreach {case peak} {a 2.96 b 3.05} {
     set text [run_bench top_$case benches/top.sp tests/cases/amiph_top_$case.sp]
     expect top_$case $text [list \
         wake_us       38.005   0.01 \

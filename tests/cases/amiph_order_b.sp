@@ -13,6 +13,8 @@
 * (29.505 us) 25 nA high (0.49960 mV). In the step READY dips to 1.1 V and
 * IOUT has a 45 nA spike, 0.89928 mV.
 .subckt amiph VDDA VDDD VSS NIT_D NIT_S OXI_D OXI_S IOUT CLK RST_N PD READY
++ CAL SIGN TRIM_IN0 TRIM_IN1 TRIM_IN2 TRIM_IN3 TRIM_IN4 TRIM_IN5
++ TRIM_OUT0 TRIM_OUT1 TRIM_OUT2 TRIM_OUT3 TRIM_OUT4 TRIM_OUT5 CAL_FAIL
 Ia      VDDA  VSS 50n
 Vns     NIT_S VSS 0.79
 Vos     OXI_S VSS 0.81
@@ -34,4 +36,13 @@ Iout    VSS   IOUT PWL(0 0 336u 0 336.001u -3.74u 337u -3.74u 337.001u -3.75u
 +                     515u -3.75u 515.001u -3.725u 516u -3.725u 516.001u -3.75u
 +                     590.99u -3.75u 591u -3.705u 591.01u -3.75u
 +                     633u -3.75u 634u 3.75u)
+Rcal    CAL       VSS 1meg
+Rsign   SIGN      VSS 1meg
+Rtro0   TRIM_OUT0 VSS 1meg
+Rtro1   TRIM_OUT1 VSS 1meg
+Rtro2   TRIM_OUT2 VSS 1meg
+Rtro3   TRIM_OUT3 VSS 1meg
+Rtro4   TRIM_OUT4 VSS 1meg
+Rtro5   TRIM_OUT5 VSS 1meg
+Rcalf   CAL_FAIL  VSS 1meg
 .ends amiph

@@ -4,6 +4,8 @@
 * No wake-up, dip or re-wake can be timed, so none of those figures may be
 * printed.
 .subckt amiph VDDA VDDD VSS NIT_D NIT_S OXI_D OXI_S IOUT CLK RST_N PD READY
++ CAL SIGN TRIM_IN0 TRIM_IN1 TRIM_IN2 TRIM_IN3 TRIM_IN4 TRIM_IN5
++ TRIM_OUT0 TRIM_OUT1 TRIM_OUT2 TRIM_OUT3 TRIM_OUT4 TRIM_OUT5 CAL_FAIL
 Ia      VDDA  VSS 50n
 Vns     NIT_S VSS 0.79
 Vos     OXI_S VSS 0.81
@@ -16,4 +18,13 @@ Vben    ben   VSS 0
 Vfen    fen   VSS 0
 Vready  READY VSS 0
 Iout    VSS   IOUT PWL(0 0 633u -3.75u 634u 3.75u)
+Rcal    CAL       VSS 1meg
+Rsign   SIGN      VSS 1meg
+Rtro0   TRIM_OUT0 VSS 1meg
+Rtro1   TRIM_OUT1 VSS 1meg
+Rtro2   TRIM_OUT2 VSS 1meg
+Rtro3   TRIM_OUT3 VSS 1meg
+Rtro4   TRIM_OUT4 VSS 1meg
+Rtro5   TRIM_OUT5 VSS 1meg
+Rcalf   CAL_FAIL  VSS 1meg
 .ends amiph

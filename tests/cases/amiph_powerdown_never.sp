@@ -4,6 +4,8 @@
 * READY never rises, so the bench never enters power-down and must
 * print no window and no power-down current.
 .subckt amiph VDDA VDDD VSS NIT_D NIT_S OXI_D OXI_S IOUT CLK RST_N PD READY
++ CAL SIGN TRIM_IN0 TRIM_IN1 TRIM_IN2 TRIM_IN3 TRIM_IN4 TRIM_IN5
++ TRIM_OUT0 TRIM_OUT1 TRIM_OUT2 TRIM_OUT3 TRIM_OUT4 TRIM_OUT5 CAL_FAIL
 Vready  READY VSS 0
 Ia      VDDA VSS PWL(0 0 50.01u 0 50.02u 1000n 60u 1000n 60.001u 150n 70u 150n
 +                70.001u 120n 80u 120n 80.001u 110n 90u 110n 90.001u 100n)
@@ -19,4 +21,25 @@ Vben    ben   VSS PWL(0 0 10u 3.10)
 Vbenb   benb  VSS PWL(0 0 10u 2.80)
 Vfen    fen   VSS PWL(0 0 10u 2.85)
 Vfenb   fenb  VSS PWL(0 0 10u 2.95)
+Rcal    CAL       VSS 1meg
+Rsign   SIGN      VSS 1meg
+Rtro0   TRIM_OUT0 VSS 1meg
+Rtro1   TRIM_OUT1 VSS 1meg
+Rtro2   TRIM_OUT2 VSS 1meg
+Rtro3   TRIM_OUT3 VSS 1meg
+Rtro4   TRIM_OUT4 VSS 1meg
+Rtro5   TRIM_OUT5 VSS 1meg
+Rcalf   CAL_FAIL  VSS 1meg
+Vte0    te0   VSS PWL(0 0 10u 2.00)
+Vteb0   teb0  VSS PWL(0 0 10u 2.00)
+Vte1    te1   VSS PWL(0 0 10u 2.00)
+Vteb1   teb1  VSS PWL(0 0 10u 2.00)
+Vte2    te2   VSS PWL(0 0 10u 2.00)
+Vteb2   teb2  VSS PWL(0 0 10u 2.00)
+Vte3    te3   VSS PWL(0 0 10u 2.00)
+Vteb3   teb3  VSS PWL(0 0 10u 2.00)
+Vte4    te4   VSS PWL(0 0 10u 2.00)
+Vteb4   teb4  VSS PWL(0 0 10u 2.00)
+Vte5    te5   VSS PWL(0 0 10u 2.70)
+Vteb5   teb5  VSS PWL(0 0 10u 2.00)
 .ends amiph

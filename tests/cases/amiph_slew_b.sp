@@ -10,6 +10,8 @@
 * with VDDA at 3.3 - 4.305 * 0.05 = 3.08475 V, and a 1 uA spike after
 * that is masked.
 .subckt amiph VDDA VDDD VSS NIT_D NIT_S OXI_D OXI_S IOUT CLK RST_N PD READY
++ CAL SIGN TRIM_IN0 TRIM_IN1 TRIM_IN2 TRIM_IN3 TRIM_IN4 TRIM_IN5
++ TRIM_OUT0 TRIM_OUT1 TRIM_OUT2 TRIM_OUT3 TRIM_OUT4 TRIM_OUT5 CAL_FAIL
 Ia      VDDA  VSS 50n
 Vns     NIT_S VSS 0.79
 Vos     OXI_S VSS 0.81
@@ -24,4 +26,13 @@ Iout    VSS   IOUT PWL(0 0 38u 0 38.001u 3.75u 45u 3.75u 46u -3.75u
 +                     91.99u -3.75u 92u -3.71u 92.01u -3.75u
 +                     92.99u -3.75u 93u -3.73u 93.01u -3.75u
 +                     95.99u -3.75u 96u -2.75u 96.01u -3.75u)
+Rcal    CAL       VSS 1meg
+Rsign   SIGN      VSS 1meg
+Rtro0   TRIM_OUT0 VSS 1meg
+Rtro1   TRIM_OUT1 VSS 1meg
+Rtro2   TRIM_OUT2 VSS 1meg
+Rtro3   TRIM_OUT3 VSS 1meg
+Rtro4   TRIM_OUT4 VSS 1meg
+Rtro5   TRIM_OUT5 VSS 1meg
+Rcalf   CAL_FAIL  VSS 1meg
 .ends amiph

@@ -1,0 +1,5 @@
+* ============================================================================
+* readout_trim_low.sp    trim stand-in, offset below the range
+* ============================================================================
+.param trim_offset_a=-0.5u trim_weight5=32
+.include tests/cases/readout_trim.inc
