@@ -100,7 +100,7 @@ datasheet:
 # ----------------------------------------------------------------------------
 # Runs outside CI, recorded in doc/
 # ----------------------------------------------------------------------------
-.PHONY: crossings order slew clock
+.PHONY: crossings order slew clock cal
 crossings: netlists layout
 	@mkdir -p build
 	@set -o pipefail; signoff run runs/crossings.toml | tee build/crossings.txt
@@ -119,6 +119,11 @@ slew: netlists layout
 clock: netlists layout
 	@mkdir -p build
 	@set -o pipefail; signoff run runs/clock.toml | tee build/clock.txt
+
+# calibrating wake-up, over an hour of ngspice at each of its two corners
+cal: netlists layout
+	@mkdir -p build
+	@set -o pipefail; signoff run runs/cal.toml | tee build/cal.txt
 
 # ----------------------------------------------------------------------------
 # CI

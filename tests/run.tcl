@@ -189,6 +189,27 @@ report "offset_no_equilibrium operating point fails" \
 report "offset_no_equilibrium no transient operating point" \
     [expr {![regexp {Transient op} $text]}] "the log holds a transient operating point"
 
+# cal bench: calibrating wake-up, the word and flag read from the pins
+set text [run_bench cal_known benches/cal.sp tests/cases/amiph_cal.sp]
+expect cal_known $text {
+    cal_wake_us      185.005  0.01
+    cal_word          -3      0
+    cal_fail           0      0
+    cal_error_mv      -0.04   1e-3
+    cal_residual_mv   -0.02   1e-3
+    cal_sens_us       50      0.01
+}
+set text [run_bench cal_failed benches/cal.sp tests/cases/amiph_cal_fail.sp]
+expect cal_failed $text {
+    cal_word           0      0
+    cal_fail           1      0
+}
+set text [run_bench cal_never benches/cal.sp tests/cases/amiph_cal_never.sp]
+expect cal_never $text {
+    cal_wake_us        missing 0
+    cal_error_mv       missing 0
+}
+
 # ----------------------------------------------------------------------------
 # vi bench: Gm and zero-input current, at both supply ends
 # ----------------------------------------------------------------------------
