@@ -92,7 +92,7 @@ echo "ivddd_ua = $&id_ua"
 
 * largest HV gate voltage on the enable and trim lines, which swing rail to rail
 let vgmax = 0
-foreach line ben benb fen fenb te0 teb0 te1 teb1 te2 teb2 te3 teb3 te4 teb4 te5 teb5
+foreach line ben benb fen fenb tu0 tub0 tu1 tub1 tu2 tub2 tu3 tub3 tu4 tub4 tu5 tub5
   let peak = vecmax(v(xdut.$line))
   if peak > vgmax
     let vgmax = peak

@@ -2,6 +2,7 @@
 * amiph.sp    differential ISFET pH readout macro
 * ============================================================================
 .include core.sp
+.include trim_shift.sp
 
 .subckt amiph VDDA VDDD VSS NIT_D NIT_S OXI_D OXI_S IOUT CLK RST_N PD READY
 + CAL SIGN TRIM_IN0 TRIM_IN1 TRIM_IN2 TRIM_IN3 TRIM_IN4 TRIM_IN5
@@ -21,14 +22,8 @@ Xlsb    VDDA VDDS VSS BIAS_EN_S BEN BENB                         level_shift
 Xlsf    VDDA VDDS VSS FOL_EN_S FEN FENB                          level_shift
 
 * trim word into the VDDA domain
-* The word is two's complement; the core takes it offset-binary, so the
-* sign bit is crossed over.
-Xlt0    VDDA VDDS VSS TRIM_S0 TE0 TEB0                           level_shift
-Xlt1    VDDA VDDS VSS TRIM_S1 TE1 TEB1                           level_shift
-Xlt2    VDDA VDDS VSS TRIM_S2 TE2 TEB2                           level_shift
-Xlt3    VDDA VDDS VSS TRIM_S3 TE3 TEB3                           level_shift
-Xlt4    VDDA VDDS VSS TRIM_S4 TE4 TEB4                           level_shift
-Xlt5    VDDA VDDS VSS TRIM_S5 TE5 TEB5                           level_shift
+Xtrim   VDDA VDDS VSS TRIM_S0 TRIM_S1 TRIM_S2 TRIM_S3 TRIM_S4 TRIM_S5
++       TU0 TU1 TU2 TU3 TU4 TU5 TUB0 TUB1 TUB2 TUB3 TUB4 TUB5    trim_shift
 
 * pull-ups of the PMOS gate lines, on in power-down
 Xdrive  VDDA VSS BEN BENB PULLUP_GATE                            pd_drive
@@ -38,7 +33,7 @@ Xbias   VDDA VSS BEN BENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4 IBVI BIAS_OKB
 +       PULLUP_GATE                                              bias_gen
 Xcore   VDDA VSS FEN FENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4
 +       NIT_D NIT_D NIT_S OXI_D OXI_D OXI_S VN VN VO VO PULLUP_GATE
-+       TE0 TE1 TE2 TE3 TE4 TEB5 TEB0 TEB1 TEB2 TEB3 TEB4 TE5    core
++       TU0 TU1 TU2 TU3 TU4 TU5 TUB0 TUB1 TUB2 TUB3 TUB4 TUB5    core
 Xvi     VDDA VSS FEN FENB IBVI VO VN IOUT PULLUP_GATE            vi_conv
 
 * wire loads

@@ -30,16 +30,16 @@ Rtro3   TRIM_OUT3 VSS 1meg
 Rtro4   TRIM_OUT4 VSS 1meg
 Rtro5   TRIM_OUT5 VSS 1meg
 Rcalf   CAL_FAIL  VSS 1meg
-Vte0    te0   VSS PWL(0 0 10u 2.00)
-Vteb0   teb0  VSS PWL(0 0 10u 2.00)
-Vte1    te1   VSS PWL(0 0 10u 2.00)
-Vteb1   teb1  VSS PWL(0 0 10u 2.00)
-Vte2    te2   VSS PWL(0 0 10u 2.00)
-Vteb2   teb2  VSS PWL(0 0 10u 2.00)
-Vte3    te3   VSS PWL(0 0 10u 2.00)
-Vteb3   teb3  VSS PWL(0 0 10u 2.00)
-Vte4    te4   VSS PWL(0 0 10u 2.00)
-Vteb4   teb4  VSS PWL(0 0 10u 2.00)
-Vte5    te5   VSS PWL(0 0 10u 2.70)
-Vteb5   teb5  VSS PWL(0 0 10u 2.00)
+Vtu0    tu0   VSS PWL(0 0 10u 2.00)
+Vtub0   tub0  VSS PWL(0 0 10u 2.00)
+Vtu1    tu1   VSS PWL(0 0 10u 2.00)
+Vtub1   tub1  VSS PWL(0 0 10u 2.00)
+Vtu2    tu2   VSS PWL(0 0 10u 2.00)
+Vtub2   tub2  VSS PWL(0 0 10u 2.00)
+Vtu3    tu3   VSS PWL(0 0 10u 2.00)
+Vtub3   tub3  VSS PWL(0 0 10u 2.00)
+Vtu4    tu4   VSS PWL(0 0 10u 2.00)
+Vtub4   tub4  VSS PWL(0 0 10u 2.00)
+Vtu5    tu5   VSS PWL(0 0 10u 2.70)
+Vtub5   tub5  VSS PWL(0 0 10u 2.00)
 .ends amiph

@@ -5,7 +5,7 @@
 * release. IOUT is -3.73 uA at READY, -3.75 uA settled at pH 4.01, 0 at
 * 7.00 and +3.75 uA at 10.01: 1.25 uA/pH and an error at READY of 20 nA over
 * 50.040 uS, 0.39968 mV. Supplies draw 0.6 mA and 20 uA. The enable lines
-* peak at 2.90, 2.80, 2.85 and 2.95 V, and a trim line (teb3) at 2.96 V. The follower
+* peak at 2.90, 2.80, 2.85 and 2.95 V, and a trim line (tub3) at 2.96 V. The follower
 * enable crosses 1 V at 13.50035 us, 8.50035 us after the release, and IOUT
 * enters the 1 mV band (50.04 nA) for good at 43.000992 us: 29.50064 us of
 * settling.
@@ -37,16 +37,16 @@ Rtro4   TRIM_OUT4 VSS 1meg
 Rtro5   TRIM_OUT5 VSS 1meg
 Rcalf   CAL_FAIL  VSS 1meg
 * a trim line peaks above the enable lines
-Vte0    te0   VSS PWL(0 0 10u 2.00)
-Vteb0   teb0  VSS PWL(0 0 10u 2.00)
-Vte1    te1   VSS PWL(0 0 10u 2.00)
-Vteb1   teb1  VSS PWL(0 0 10u 2.00)
-Vte2    te2   VSS PWL(0 0 10u 2.00)
-Vteb2   teb2  VSS PWL(0 0 10u 2.00)
-Vte3    te3   VSS PWL(0 0 10u 2.00)
-Vteb3   teb3  VSS PWL(0 0 10u 2.96)
-Vte4    te4   VSS PWL(0 0 10u 2.00)
-Vteb4   teb4  VSS PWL(0 0 10u 2.00)
-Vte5    te5   VSS PWL(0 0 10u 2.00)
-Vteb5   teb5  VSS PWL(0 0 10u 2.00)
+Vtu0    tu0   VSS PWL(0 0 10u 2.00)
+Vtub0   tub0  VSS PWL(0 0 10u 2.00)
+Vtu1    tu1   VSS PWL(0 0 10u 2.00)
+Vtub1   tub1  VSS PWL(0 0 10u 2.00)
+Vtu2    tu2   VSS PWL(0 0 10u 2.00)
+Vtub2   tub2  VSS PWL(0 0 10u 2.00)
+Vtu3    tu3   VSS PWL(0 0 10u 2.00)
+Vtub3   tub3  VSS PWL(0 0 10u 2.96)
+Vtu4    tu4   VSS PWL(0 0 10u 2.00)
+Vtub4   tub4  VSS PWL(0 0 10u 2.00)
+Vtu5    tu5   VSS PWL(0 0 10u 2.00)
+Vtub5   tub5  VSS PWL(0 0 10u 2.00)
 .ends amiph
