@@ -26,6 +26,7 @@ sequencer on a switched 1.2 V domain brings it out of power-down.
   oxide ISFET     OXI_D, OXI_S    identical channel -> VO ----+
   bias_gen: flat family -> Is1, Is2; constant-gm family -> A1, A2, vi_conv; bias_ok
   PD -> pd_switch -> VDDS;  CLK, RST_N, PD, bias_ok -> seq -> level_shift x2 -> enables; READY
+  CAL, SIGN, TRIM_IN -> seq -> trim_shift -> trim_dac in each channel; TRIM_OUT, CAL_FAIL
 ```
 
 ## 1 Results
@@ -163,6 +164,11 @@ The macro's ports are those of `spice/amiph.sp`.
 | RST_N | in | VDDD | asynchronous reset, active low |
 | PD | in | VDDD | power-down request, active high |
 | READY | out | VDDD | output valid, low in power-down |
+| CAL | in | VDDD | high at the PD release for a calibrating wake-up |
+| SIGN | in | VDDD | high while the converter's averaged IOUT lies above its zero |
+| TRIM_IN0 to TRIM_IN5 | in | VDDD | trim word applied with CAL low, two's complement, bit 5 the sign |
+| TRIM_OUT0 to TRIM_OUT5 | out | VDDD | trim word in use, low in power-down |
+| CAL_FAIL | out | VDDD | search rejected and TRIM_IN applied, low in power-down |
 
 The virtual ground on IOUT must not be driven while VDDA is absent, because
 the output PMOS drain would forward-bias into VDDA.
@@ -181,8 +187,11 @@ The leaf cells have the following ports. Enables come in pairs (EN, ENB) from
 | pd_drive | VDDA VSS EN ENB PULLUP_GATE | gate of the power-down pull-ups of every PMOS gate line, from VDDA down to a clamped low level, so no gate sees more than 3.3 V |
 | level_shift | VDDA VDDS VSS IN EN ENB | latch-free VDDS to VDDA shifter, disabled while IN is low or VDDS absent |
 | pd_switch | VDDD VDDS VSS PD READY POR_N BIAS_OKB | VDDS header, READY clamp, power-on clear, bias_ok pull-up |
-| core | VDDA VSS EN ENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4 NIT_D NIT_FB NIT_S OXI_D OXI_FB OXI_S VN VN_FB VO VO_FB PULLUP_GATE | both channels, drawn as one common-centroid cell; the FB ports are the followers' inverting inputs, which the level above ties to the pin that each loop must hold |
-| seq | clk rst_n pd por_n bias_ok_n bias_en fol_en ready VDD VSS | wake-up sequencer, the routed sg13g2_stdcell netlist written by `scripts/routed_seq.tcl` from the flow's result, with each net's capacitance from OpenRCX |
+| trim_dac | VDDA VSS VN2 VN2C A S B0 B1 B2 B3 B4 B5 B6 PULLUP_GATE | trim current of 64 unit cells on the Is2 gate line, switched at the low side by B0 to B5 (1 to 32 units) and B6 (one unit), split 20 : 55 into node A and out of the source |
+| trim_shift | VDDA VDDS VSS T0 to T5 U0 to U5 UB0 to UB5 | six level shifters from the two's complement word T to the offset-binary code U = T + 32 and its complement |
+| out_clamp | VSS PD Q0 to Q6 | clamps of TRIM_OUT and CAL_FAIL, low in power-down |
+| core | VDDA VSS EN ENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4 NIT_D NIT_FB NIT_S OXI_D OXI_FB OXI_S VN VN_FB VO VO_FB PULLUP_GATE U0 to U5 UB0 to UB5 | both channels, drawn as one common-centroid cell; the FB ports are the followers' inverting inputs, which the level above ties to the pin that each loop must hold; the nitride channel's trim takes U, the oxide channel's UB and one fixed unit |
+| seq | clk rst_n pd por_n bias_ok_n cal sign trim_in_0 to trim_in_5 bias_en fol_en ready trim_0 to trim_5 trim_out_0 to trim_out_5 cal_fail VDD VSS | wake-up sequencer, the routed sg13g2_stdcell netlist written by `scripts/routed_seq.tcl` from the flow's result, with each net's capacitance from OpenRCX |
 
 The sequencer moves through OFF, BIAS (bias_en), SETTLE (fol_en) and READY.
 PD high, RST_N low or POR_N low clears it. The PD release and bias_ok each
@@ -193,6 +202,14 @@ at once, without a clock edge, and sends the sequence back to OFF, so the
 clock may stop once READY is high. With the 1 MHz clock READY follows the
 PD release by 34.5 us. The CLK range, 0.8 to 1.25 MHz, comes from top runs
 at both ends at ss_3v0_85C (`make clock`, `doc/clock.rst`).
+
+With CAL high at the PD release the sequencer follows the wake-up with a
+successive-approximation search of the trim word on SIGN, seven steps of
+20 cycles, and READY rises about 175 us after the release with TRIM_OUT
+showing the word found, or with CAL_FAIL high and TRIM_IN applied when
+SIGN does not change across the final pair. Section 6 of the datasheet
+describes the trim and what SIGN must be; `make cal` runs one calibrating
+wake-up of the whole circuit at two corners (`doc/cal.rst`).
 
 bias_ok falls whenever VDDA is too low for the channels to hold IOUT
 within 1 mV. A comparator in bias_gen sets (VDDA - Vsg) across 1.56 MOhm of
@@ -212,8 +229,8 @@ Section 6 of the datasheet gives its equation and use.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: bias_gen, vds_source, sink_is2, follower_amp (A2), follower_buf (A1), vi_conv, level_shift, pd_switch, pd_drive |
-| `spice/` | channel, core (two channels, the drawn cell's schematic), amiph |
+| `xschem/` | leaf cells: bias_gen, vds_source, sink_is2, trim_dac, follower_amp (A2), follower_buf (A1), vi_conv, level_shift, pd_switch, pd_drive, out_clamp |
+| `spice/` | channel, core (two channels, the drawn cell's schematic), trim_shift, amiph |
 | `layout/` | `core.tcl`, the Magic script of the common-centroid core, and its KLayout helpers |
 | `rtl/` | the wake-up sequencer `seq` |
 | `model/` | the real-number model `amiph.sv`, the sensor model `isfet.sv` and the model bench's Icarus testbench |
@@ -221,6 +238,6 @@ Section 6 of the datasheet gives its equation and use.
 | `benches/` | one ngspice deck per bench, the sensor fixture `isfet.sp`, the DC fixture `readout.sp`, and the command benches `model.tcl` and `logic.tcl` with their decks and testbenches |
 | `scripts/` | sequencer synthesis and its SPICE writer, the datasheet generator and plots, the project's measurement of LU.b and the wide-line spacings, and the device range check |
 | `signoff/` | configurations of the macro and of the drawn core, the locked limits and the pending list |
-| `runs/` | configurations run once outside CI: the crossing corners, the supply faults and the ends of the CLK range |
+| `runs/` | configurations run once outside CI: the crossing corners, the supply faults, the ends of the CLK range and the calibrating wake-up |
 | `tests/` | tests of the benches' own measurements, with stand-in circuits in `tests/cases/`, the sequencer bench, the rule tests and the planted faults in `tests/faults/` |
 | `doc/` | datasheet (`datasheet.rst`, generated from `datasheet.rst.in` by `make test`), design review, CPU time, offset shares, crossings, supply faults, design notes, plots |
