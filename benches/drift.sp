@@ -70,20 +70,25 @@ op
 let hot_check = (i(viout) - $hot0) * 1e9
 set hot_check = "$&hot_check"
 
-* both ends again with the word found at 27 C
+* both ends again with the word found at 27 C, each by Newton from the
+* untrimmed end before it
 set trim_code = $trim_kept_code
 source benches/trim_word.ngs
-option temp = 27
-dc vphn 7 7.1 0.1 temp 27 -20 -4.7
-let last = length(i(viout)) - 1
-let trim_cold0 = i(viout)[last - 1]
-let trim_cold = trim_cold0 / ((i(viout)[last] - trim_cold0) / 5.5m)
-set trim_cold = "$&trim_cold"
-dc vphn 7 7.1 0.1 temp 27 85 5.8
-let last = length(i(viout)) - 1
-let trim_hot0 = i(viout)[last - 1]
-let trim_hot = trim_hot0 / ((i(viout)[last] - trim_hot0) / 5.5m)
+op
+let trim_hot0 = i(viout)
+set trim_hot0 = "$&trim_hot0"
+alter vphn dc = 7.1
+op
+let trim_hot = $trim_hot0 / ((i(viout) - $trim_hot0) / 5.5m)
 set trim_hot = "$&trim_hot"
+option temp = -20
+op
+let trim_cold1 = i(viout)
+set trim_cold1 = "$&trim_cold1"
+alter vphn dc = 7
+op
+let trim_cold = i(viout) / (($trim_cold1 - i(viout)) / 5.5m)
+set trim_cold = "$&trim_cold"
 
 let drift = ($hot - $cold) * 1000
 let cold_mv = $cold * 1000
