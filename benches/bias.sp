@@ -32,7 +32,22 @@ vibf2  ibf2 core_f2 0
 vibf3  ibf3 core_f3 0
 vibf4  ibf4 core_f4 0
 xcore  vdda 0 en enb vp1 vp1c vn2 vn2c core_f1 core_f2 core_f3 core_f4
-+      nit_d nit_d nit_s oxi_d oxi_d oxi_s vn vn vo vo pullup_gate  core
++      nit_d nit_d nit_s oxi_d oxi_d oxi_s vn vn vo vo pullup_gate
++      u0 u1 u2 u3 u4 u5 ub0 ub1 ub2 ub3 ub4 ub5  core
+
+* trim word T = 0, through level shifters as in the readout fixture
+Vt0     t0   0 0
+Vt1     t1   0 0
+Vt2     t2   0 0
+Vt3     t3   0 0
+Vt4     t4   0 0
+Vt5     t5   0 0
+Xlst0   vdda vlogic 0 t0 u0 ub0  level_shift
+Xlst1   vdda vlogic 0 t1 u1 ub1  level_shift
+Xlst2   vdda vlogic 0 t2 u2 ub2  level_shift
+Xlst3   vdda vlogic 0 t3 u3 ub3  level_shift
+Xlst4   vdda vlogic 0 t4 u4 ub4  level_shift
+Xlst5   vdda vlogic 0 t5 ub5 u5  level_shift
 vsn    nit_s 0  0.8
 vso    oxi_s 0  0.8
 cnd    nit_d 0  200p

@@ -7,7 +7,15 @@ Vphn    phn  0 7
 Vpho    pho  0 7
 Vvg     vg   0 1.5
 Viout   iout vg 0
-Xro     vdda vdds 0 ref phn pho iout vn vo ns os nd od vn2 vn2c readout
+* trim word T = 0
+Vt0     t0   0 0
+Vt1     t1   0 0
+Vt2     t2   0 0
+Vt3     t3   0 0
+Vt4     t4   0 0
+Vt5     t5   0 0
+Xro     vdda vdds 0 ref phn pho iout vn vo ns os nd od vn2 vn2c
++       t0 t1 t2 t3 t4 t5 readout
 Xref    ref reftrim
 
 .control

@@ -29,7 +29,22 @@ Xlsf    vdda vdds 0 enin fen fenb  level_shift
 Xdrive  vdda 0 ben benb pullup_gate                                          pd_drive
 Xbias   vdda 0 ben benb vp1 vp1c vn2 vn2c ibf1 ibf2 ibf3 ibf4 ibvi bias_okb pullup_gate  bias_gen
 Xcore   vdda 0 fen fenb vp1 vp1c vn2 vn2c ibf1 ibf2 ibf3 ibf4
-+       nd nd ns od od os vn vn vo vo pullup_gate  core
++       nd nd ns od od os vn vn vo vo pullup_gate
++       u0 u1 u2 u3 u4 u5 ub0 ub1 ub2 ub3 ub4 ub5  core
+
+* trim word T = 0, through level shifters as in the readout fixture
+Vt0     t0   0 0
+Vt1     t1   0 0
+Vt2     t2   0 0
+Vt3     t3   0 0
+Vt4     t4   0 0
+Vt5     t5   0 0
+Xlst0   vdda vdds 0 t0 u0 ub0  level_shift
+Xlst1   vdda vdds 0 t1 u1 ub1  level_shift
+Xlst2   vdda vdds 0 t2 u2 ub2  level_shift
+Xlst3   vdda vdds 0 t3 u3 ub3  level_shift
+Xlst4   vdda vdds 0 t4 u4 ub4  level_shift
+Xlst5   vdda vdds 0 t5 ub5 u5  level_shift
 Xvi     vdda 0 fen fenb ibvi vo vn iout pullup_gate  vi_conv
 Vvg     vg   0 1.5
 Viout   iout vg 0

@@ -12,18 +12,29 @@
 .include ../build/xschem/sink_is2.spice
 
 .subckt readout VDDA VDDS VSS REF PHN PHO IOUT VN VO NS OS ND OD VN2 VN2C
-+ slope_n=55m slope_o=55m
++ T0 T1 T2 T3 T4 T5 slope_n=55m slope_o=55m
 
 * enables held on
 Rin1    VDDS ENIN  1k
 Xlsb    VDDA VDDS VSS ENIN BEN BENB                              level_shift
 Xlsf    VDDA VDDS VSS ENIN FEN FENB                              level_shift
 
+* trim word
+* The sign bit's shifter is crossed, which turns the two's complement T into
+* U = T + 32 for the nitride; the oxide takes the complement UB.
+Xlst0   VDDA VDDS VSS T0 U0 UB0                                  level_shift
+Xlst1   VDDA VDDS VSS T1 U1 UB1                                  level_shift
+Xlst2   VDDA VDDS VSS T2 U2 UB2                                  level_shift
+Xlst3   VDDA VDDS VSS T3 U3 UB3                                  level_shift
+Xlst4   VDDA VDDS VSS T4 U4 UB4                                  level_shift
+Xlst5   VDDA VDDS VSS T5 UB5 U5                                  level_shift
+
 * bias, core and V-I converter
 Xdrive  VDDA VSS BEN BENB PULLUP_GATE                                          pd_drive
 Xbias   VDDA VSS BEN BENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4 IBVI BIAS_OKB PULLUP_GATE  bias_gen
 Xcore   VDDA VSS FEN FENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4
-+       ND ND NS OD OD OS VN VN VO VO PULLUP_GATE                core
++       ND ND NS OD OD OS VN VN VO VO PULLUP_GATE
++       U0 U1 U2 U3 U4 U5 UB0 UB1 UB2 UB3 UB4 UB5                core
 Xvi     VDDA VSS FEN FENB IBVI VO VN IOUT PULLUP_GATE            vi_conv
 Rok     VDDS BIAS_OKB 1meg
 

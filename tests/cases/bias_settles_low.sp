@@ -32,12 +32,19 @@ Rp1c   VP1C VSS 1meg
 Rn2c   VN2C VSS 1meg
 .ends bias_gen
 
+* trim word shifters, outputs held low
+.subckt level_shift VDDA VDDS VSS IN EN ENB
+Ren    EN  VSS 1meg
+Renb   ENB VSS 1meg
+.ends level_shift
+
 .subckt pd_drive VDDA VSS EN ENB PULLUP_GATE
 Rhold  PULLUP_GATE VDDA 1meg
 .ends pd_drive
 
 .subckt core VDDA VSS EN ENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4
 + NIT_D NIT_FB NIT_S OXI_D OXI_FB OXI_S VN VN_FB VO VO_FB PULLUP_GATE
++ U0 U1 U2 U3 U4 U5 UB0 UB1 UB2 UB3 UB4 UB5
 Xnit   VN2 NIT_S VSS channel
 Xoxi   VN2 OXI_S VSS channel
 Vf1    IBF1 VSS 1

@@ -27,6 +27,11 @@ Xamp    INP INN OUT two_pole f2=150k
 Rib     IB  VDDA 500k
 .ends follower_buf
 
+* trim held at zero
+.subckt trim_dac VDDA VSS VN2 VN2C A S B0 B1 B2 B3 B4 B5 B6 PULLUP_GATE
+Ropen  A S 1e15
+.ends trim_dac
+
 .subckt bias_gen VDDA VSS EN ENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4 IBVI BIAS_OKB
 + PULLUP_GATE
 Rp1     VP1  VSS 1meg

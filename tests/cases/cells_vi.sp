@@ -26,6 +26,11 @@ Rset    A    S   20k
 Rsink   S    VSS 1meg
 .ends sink_is2
 
+* trim held at zero
+.subckt trim_dac VDDA VSS VN2 VN2C A S B0 B1 B2 B3 B4 B5 B6 PULLUP_GATE
+Ropen  A S 1e15
+.ends trim_dac
+
 .subckt bias_gen VDDA VSS EN ENB VP1 VP1C VN2 VN2C IBF1 IBF2 IBF3 IBF4 IBVI BIAS_OKB
 + PULLUP_GATE
 Rp1     VP1  VSS 1meg

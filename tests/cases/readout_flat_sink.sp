@@ -6,6 +6,7 @@
 .include benches/isfet.sp
 
 .subckt readout VDDA VDDS VSS REF PHN PHO IOUT VN VO NS OS ND OD VN2 VN2C
++ T0 T1 T2 T3 T4 T5
 + slope_n=55m slope_o=55m
 Bns     NS  VSS V = V(REF) + 2.3875 - 0.995*{slope_n}*(V(PHN) - 7)
 Bos     OS  VSS V = V(REF) + 2.3875 - 1.005*{slope_o}*(V(PHO) - 7) + 1m*((V(PHO) - 7.01)/3)**2

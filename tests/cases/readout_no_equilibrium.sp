@@ -8,6 +8,7 @@
 .include benches/isfet.sp
 
 .subckt readout VDDA VDDS VSS REF PHN PHO IOUT VN VO NS OS ND OD VN2 VN2C
++ T0 T1 T2 T3 T4 T5
 + slope_n=55m slope_o=55m
 Ins     VSS NS  1u
 Cns     NS  VSS 1n

@@ -1,0 +1,79 @@
+# trim_dac: start-up trim of Is1 and Is2
+
+## 1. Design
+
+Each channel holds one trim_dac between VDDA, node A and the sensor source S. Its 64 identical unit
+cells sit on VN2, the gate line of Is2, so that the unit current follows Is2 over process and
+temperature. Each unit is switched at its low side by an NMOS whose gate is a trim bit (0 V or VDDL).
+The sum of the units is drawn through a shared NMOS cascode on VN2C from a stacked PMOS diode pair,
+whose mirrors split it 4 : 11 (20 : 55): the 4 part sources into A, the 11 part feeds an NMOS diode
+whose mirror sinks from S. Both PMOS gate lines (PG, PGC) are pulled to VDDA in power-down by 1/1 um
+PMOS pull-ups on PULLUP_GATE.
+
+The subcircuit pins are listed in the following table.
+
+| Pin | Direction | Use |
+|---|---|---|
+| VDDA, VSS | supply | |
+| VN2, VN2C | in | Is2 gate and cascode lines |
+| A | out | trim part of Is1, into node A |
+| S | in | trim part of Is2, out of the sensor source |
+| B0 to B5 | in | binary bits, 1 to 32 units |
+| B6 | in | one more unit |
+| PULLUP_GATE | in | power-down pull-up drive |
+
+The nitride channel takes B0 to B5 = U0 to U5 and B6 = VSS, the oxide channel B0 to B5 = UB0 to UB5
+and B6 = EN, with U = T + 32 and UB its complement. The nitride then carries U units and the oxide
+64 - U, so the difference is 2T. A rising T lowers the nitride source and raises IOUT.
+
+## 2. Sizes
+
+The sizes and their reasons are given in the following table.
+
+| Device | W/L (um) | Reason |
+|---|---|---|
+| unit MU*A to D | 4 x 0.96/10 in series | W/L 0.024, near the Is2 density once the narrow-width loss is counted; about 1 % current sigma |
+| switch MS* | 1/1 | under 1 mV drop at 46 nA, so no degeneration error |
+| MSC | 20/3, 4 fingers | shared cascode at the density of Is2's cascodes at full code |
+| MPM1/2, MPA1/2, MPN1/2 | 2 um fingers, 15 : 4 : 11, 2 x 10 um long | 0.2 uA a finger at full code, near the Is1 density |
+| MPCM, MPCA, MPCN | 2/2 um fingers, 15 : 4 : 11 | stacked diode cascode, so the outputs see the master's Vds |
+| MND1/2, MNO1/2 | 19/10 and 18.86/10, 2 fingers, 2 in series | Is2 density at full code; the output is 0.74 % short so that the split matches Is2/Is1 = 2.7295 |
+| MNCD, MNCO | 16/3, 4 fingers | cascodes on VN2C, as Is2 |
+| MUP1, MUP2 | 1/1 | power-down pull-ups |
+
+Every device lies inside the model range (`tclsh scripts/device_range.tcl build/xschem/trim_dac.spice`,
+338 devices).
+
+## 3. Figures
+
+The trim_dac alone, at tt, 3.3 V, 27 C, with VN2, VN2C, A and S held at the channel's own levels
+(0.790, 1.053, 1.194 and 0.800 V, from the offset bench's operating point), schematic, scratch decks
+`dacA.sp` and `dacB.sp` in the same folder layout as a signoff run:
+
+| Code | Into A (nA) | Out of S (nA) | Out of S / into A |
+|---|---|---|---|
+| 32 units | 328 (0.8 um unit) | 902 (0.8 um unit) | 2.750 |
+| 33 units | 414.4 | 1131.1 | 2.729 |
+
+With the 0.96 um unit one unit moves 12.56 nA into A (k = 0.0635 % of Is1 = 19.79 uA) and 34.3 nA
+out of S (k = 0.0634 % of Is2 = 54.02 uA), against 0.0625 % aimed at, so a code step is expected near
+0.254 mV input-referred. The two fractions agree within 0.02 % at this code; with the 19 um output
+(1 : 1) they differed by 0.75 %.
+
+The sensitivity with the trim at T = 0 is 50.60 uS (tt, schematic, run `build/signoff/trim_tt2`).
+
+## 4. The trim bench does not run yet
+
+`benches/trim.sp` could not step the code in the readout fixture. Three ways were tried at tt:
+
+| Attempt | Result |
+|---|---|
+| alter a bit source, then op (Newton from the seeding nodesets) | fails at every code other than 0, even at T = 1; gmin and source stepping fail as well (run `build/signoff/trim_tt1`) |
+| the same with itl1 = 2000 and 100 gmin steps | fails |
+| dc sweep of one code source driving all six bits | fails at its first point, code 0, because a dc sweep starts without the nodesets |
+| op with the pseudo-transient fallback (100 us) | finishes, but IOUT is -1 mA: the fallback starts from zero and does not reach the powered-up state |
+
+The trim_dac and a level shifter alone both converge from the nodesets of the other state, so the
+failure lies in the whole readout's operating point. The search of the sequencer will meet the same
+problem, since it also alters the bits and runs op. A re-seeding power-up for each code converges but
+costs about a minute a code.
