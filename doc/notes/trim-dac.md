@@ -60,7 +60,10 @@ out of S (k = 0.0634 % of Is2 = 54.02 uA), against 0.0625 % aimed at, so a code 
 0.254 mV input-referred. The two fractions agree within 0.02 % at this code; with the 19 um output
 (1 : 1) they differed by 0.75 %.
 
-The sensitivity with the trim at T = 0 is 50.60 uS (tt, schematic, run `build/signoff/trim_tt2`).
+The sensitivity with the trim at T = 0 is 50.60 uS (tt, schematic, run `build/signoff/trim_tt2`). The
+offset bench runs with the trim at T = 0: on 4 mismatch samples at tt its offset sigma is 0.995 mV and
+sens_us 50.50 to 50.73 (schematic, run `build/signoff/trim_offset`), against 0.996 mV on 100 samples
+before the trim (run `build/signoff/trim_base`).
 
 ## 4. The trim bench does not run yet
 
