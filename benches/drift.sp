@@ -11,13 +11,21 @@ Xro     vdda vdds 0 ref phn pho iout vn vo ns os nd od vn2 vn2c t0 t1 t2 t3 t4 t
 +       readout
 Xref    ref reftrim
 
-* trim word, two's complement, T = 0
-Vt0     t0 0 0
-Vt1     t1 0 0
-Vt2     t2 0 0
-Vt3     t3 0 0
-Vt4     t4 0 0
-Vt5     t5 0 0
+* trim word, two's complement: each bit ramps with vtramp from 0 to the
+* level of its vte source (benches/trim_word.ngs)
+Vtramp  tramp 0 0
+Vte0    te0 0 0
+Vte1    te1 0 0
+Vte2    te2 0 0
+Vte3    te3 0 0
+Vte4    te4 0 0
+Vte5    te5 0 0
+Bt0     t0 0 V = V(te0) * V(tramp)
+Bt1     t1 0 V = V(te1) * V(tramp)
+Bt2     t2 0 V = V(te2) * V(tramp)
+Bt3     t3 0 V = V(te3) * V(tramp)
+Bt4     t4 0 V = V(te4) * V(tramp)
+Bt5     t5 0 V = V(te5) * V(tramp)
 
 .control
 * reference found at 27 C, then held
@@ -39,8 +47,6 @@ alter v.xref.vtrim dc = $vref
 * trim search at 27 C, kept for the trimmed ends below
 source benches/search.ngs
 set trim_kept_code = $trim_code
-set trim_code = 32
-source benches/trim_word.ngs
 
 * Each end is reached by continuation in temperature from 27 C, with the
 * nitride threshold at pH 7 and 7.1 at every step; the last two points give
@@ -70,24 +76,21 @@ op
 let hot_check = (i(viout) - $hot0) * 1e9
 set hot_check = "$&hot_check"
 
-* both ends again with the word found at 27 C, each by Newton from the
-* untrimmed end before it
+* both ends again with the word found at 27 C, ramped in from T = 0 at
+* each end, with the nitride threshold at pH 7 and 7.1 at every step of
+* the ramp (benches/trim_word.ngs)
 set trim_code = $trim_kept_code
-source benches/trim_word.ngs
-op
-let trim_hot0 = i(viout)
-set trim_hot0 = "$&trim_hot0"
-alter vphn dc = 7.1
-op
-let trim_hot = $trim_hot0 / ((i(viout) - $trim_hot0) / 5.5m)
+source benches/trim_bits.ngs
+dc vphn 7 7.1 0.1 vtramp 0 1 0.1
+let last = length(i(viout)) - 1
+let trim_hot0 = i(viout)[last - 1]
+let trim_hot = trim_hot0 / ((i(viout)[last] - trim_hot0) / 5.5m)
 set trim_hot = "$&trim_hot"
 option temp = -20
-op
-let trim_cold1 = i(viout)
-set trim_cold1 = "$&trim_cold1"
-alter vphn dc = 7
-op
-let trim_cold = i(viout) / (($trim_cold1 - i(viout)) / 5.5m)
+dc vphn 7 7.1 0.1 vtramp 0 1 0.1
+let last = length(i(viout)) - 1
+let trim_cold0 = i(viout)[last - 1]
+let trim_cold = trim_cold0 / ((i(viout)[last] - trim_cold0) / 5.5m)
 set trim_cold = "$&trim_cold"
 
 let drift = ($hot - $cold) * 1000

@@ -11,13 +11,21 @@ Xro     vdda vdds 0 ref phn pho iout vn vo ns os nd od vn2 vn2c t0 t1 t2 t3 t4 t
 +       readout
 Xref    ref reftrim
 
-* trim word, two's complement, T = 0
-Vt0     t0 0 0
-Vt1     t1 0 0
-Vt2     t2 0 0
-Vt3     t3 0 0
-Vt4     t4 0 0
-Vt5     t5 0 0
+* trim word, two's complement: each bit ramps with vtramp from 0 to the
+* level of its vte source (benches/trim_word.ngs)
+Vtramp  tramp 0 0
+Vte0    te0 0 0
+Vte1    te1 0 0
+Vte2    te2 0 0
+Vte3    te3 0 0
+Vte4    te4 0 0
+Vte5    te5 0 0
+Bt0     t0 0 V = V(te0) * V(tramp)
+Bt1     t1 0 V = V(te1) * V(tramp)
+Bt2     t2 0 V = V(te2) * V(tramp)
+Bt3     t3 0 V = V(te3) * V(tramp)
+Bt4     t4 0 V = V(te4) * V(tramp)
+Bt5     t5 0 V = V(te5) * V(tramp)
 
 .control
 source benches/equilibrium.ngs
@@ -45,7 +53,7 @@ echo "sens_us = $&sens_us"
 * trim search and the offset left after it
 alter vphn dc = 7
 source benches/search.ngs
-let trim_offset = i(viout) / $sens * 1000
+let trim_offset = $trim_iout / $sens * 1000
 let trim_word = $trim_code - 32
 echo "trim_offset_mv = $&trim_offset"
 echo "trim_word = $&trim_word"
@@ -55,14 +63,11 @@ echo "trim_fail = $trim_fail"
 foreach trim_low 15 31 47
   set trim_code = $trim_low
   source benches/trim_word.ngs
-  op
-  let carry_low = i(viout)
-  set carry_low = "$&carry_low"
+  set carry_low = $trim_iout
   let trim_next = $trim_low + 1
   set trim_code = "$&trim_next"
   source benches/trim_word.ngs
-  op
-  let carry_step = (i(viout) - $carry_low) / $sens * 1000
+  let carry_step = ($trim_iout - $carry_low) / $sens * 1000
   echo "carry_step_mv = $&carry_step"
 end
 .endc

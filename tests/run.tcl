@@ -52,7 +52,8 @@ proc run_bench {name deck standin {mode replace}} {
     close $out
     set log [file join $folder $name.log]
     set ::env(SPICE_USERINIT_DIR) $run_folder
-    catch {exec sh -c "cd '$run_folder' && ngspice -b run.sp" >& $log}
+    # line-buffered, so that ngspice's notes on stderr never split a figure
+    catch {exec sh -c "cd '$run_folder' && stdbuf -oL ngspice -b run.sp" >& $log}
     set channel [open $log r]
     set text [read $channel]
     close $channel
@@ -177,6 +178,20 @@ expect trim_drift $text {
     trim_hot_mv      -0.108423  2e-4
     trim_drift_mv     0.083078  2e-4
 }
+
+# trim bench: every step of the word in order, and both ends
+set text [run_bench trim_steps benches/trim.sp tests/cases/readout_trim_carry.sp]
+expect trim_steps $text {
+    step_mv#0        0.251256  2e-4
+    step_mv#30       0.251256  2e-4
+    step_mv#31       0.125628  2e-4
+    step_mv#32       0.251256  2e-4
+    step_mv#62       0.251256  2e-4
+    range_low_mv    -7.914573  2e-3
+    range_high_mv    7.788945  2e-3
+}
+report "trim_steps one step per code" \
+    [expr {[llength [dict get [figures $text] step_mv]] == 63}] "[llength [dict get [figures $text] step_mv]] steps"
 
 # a stand-in with no equilibrium: the operating point fails and is never
 # taken from ngspice's transient fallback

@@ -1,0 +1,86 @@
+* trim: step and range of the start-up trim word T
+* ============================================================================
+* trim.sp    trim word T from -32 to +31 with identical sensors
+* ============================================================================
+* A rising T adds units to the nitride channel and takes them from the oxide
+* channel, which lowers the nitride source against the oxide source and
+* raises IOUT, as a rising nitride threshold does. Every step is therefore
+* positive, and a step is taken input-referred, against the change of IOUT
+* for a 5.5 mV nitride threshold (benches/offset.sp).
+.include benches/readout.sp
+
+Vdda    vdda 0 dc {vdd} pwl(0 0 2u {vdd})
+Vdds    vdds 0 dc {vddd} pwl(0 0 2u {vddd})
+Vphn    phn  0 7
+Vpho    pho  0 7
+Vvg     vg   0 1.5
+Viout   iout vg 0
+
+* trim word, two's complement: each bit ramps with vtramp from 0 to the
+* level of its vte source (benches/trim_word.ngs)
+Vtramp  tramp 0 0
+Vte0    te0 0 0
+Vte1    te1 0 0
+Vte2    te2 0 0
+Vte3    te3 0 0
+Vte4    te4 0 0
+Vte5    te5 0 0
+Bt0     t0 0 V = V(te0) * V(tramp)
+Bt1     t1 0 V = V(te1) * V(tramp)
+Bt2     t2 0 V = V(te2) * V(tramp)
+Bt3     t3 0 V = V(te3) * V(tramp)
+Bt4     t4 0 V = V(te4) * V(tramp)
+Bt5     t5 0 V = V(te5) * V(tramp)
+
+Xro     vdda vdds 0 ref phn pho iout vn vo ns os nd od vn2 vn2c
++       t0 t1 t2 t3 t4 t5 readout
+Xref    ref reftrim
+
+.control
+source benches/equilibrium.ngs
+
+* ----------------------------------------------------------------------------
+* pH 7, both sources at 0.8 V, T = 0
+* ----------------------------------------------------------------------------
+* Every analysis starts a plot of its own, so the figures carried from one
+* to the next are kept as variables.
+source benches/servo.ngs
+op
+set iout_zero = "$&i(viout)"
+
+* sensitivity to the nitride threshold, 5.5 mV
+alter vphn dc = 7.1
+op
+let sens = (i(viout) - $iout_zero) / 5.5m
+set sens = "$&sens"
+let sens_us = sens * 1e6
+echo "sens_us = $&sens_us"
+alter vphn dc = 7
+
+* ----------------------------------------------------------------------------
+* Every code from -32 to +31, each ramped in from T = 0
+* ----------------------------------------------------------------------------
+let trim_level = v(vdds)
+set trim_high = "$&trim_level"
+set trim_code = 0
+while $trim_code < 64
+  source benches/trim_word.ngs
+  let shift = ($trim_iout - $iout_zero) / $sens * 1000
+  if $trim_code > 0
+    let step = shift - $shift_last
+    echo "step_mv = $&step"
+  end
+  set shift_last = "$&shift"
+
+  * range at both ends, against T = 0
+  if $trim_code = 0
+    echo "range_low_mv = $&shift"
+  end
+  if $trim_code = 63
+    echo "range_high_mv = $&shift"
+  end
+  let trim_next = $trim_code + 1
+  set trim_code = "$&trim_next"
+end
+.endc
+.end
