@@ -21,11 +21,13 @@ module logic_tb;
     localparam real PULSE_NS   = 2000.0;
     localparam real STOP_NS    = 20000.0;
     localparam real FINAL_NS   = 60000.0;
-    localparam real LIMIT_NS   = 3.0e6;
+    localparam real LIMIT_NS   = 1.0e7;
     localparam real SETTLED_V  = 1.0e-3;
     localparam real EXACT_V    = 1.0e-6;
     localparam int  SYNC_EDGES = 2;
     localparam int  HELD_EDGES = 100;
+    localparam real NIT_MV     = 55.0;
+    localparam real TOGGLE_NS  = 1000.0;
 
     // ------------------------------------------------------------------------
     // Macro and sensors
@@ -42,24 +44,41 @@ module logic_tb;
     logic RST_N;
     logic PD;
     logic READY;
+    logic CAL;
+    logic SIGN;
+    logic [5:0] TRIM_IN;
+    logic [5:0] TRIM_OUT;
+    logic CAL_FAIL;
 
-    isfet #(.SLOPE_MV(55.0), .BOW_MV(0.0)) nitride (.PH(ph), .S(NIT_S));
+    // The nitride can be given a pH shift of its own, which sets the
+    // offset that the search must null.
+    real ph_nit;
+    real nit_shift;
+
+    always @* ph_nit = ph + nit_shift;
+
+    isfet #(.SLOPE_MV(NIT_MV), .BOW_MV(0.0)) nitride (.PH(ph_nit), .S(NIT_S));
     isfet #(.SLOPE_MV(30.0), .BOW_MV(1.0)) oxide   (.PH(ph), .S(OXI_S));
 
     amiph #(
         .BIAS_US (BIAS_US)
     ) dut (
-        .VDDA  (VDDA),
-        .VDDD  (VDDD),
-        .NIT_S (NIT_S),
-        .OXI_S (OXI_S),
-        .NIT_D (NIT_D),
-        .OXI_D (OXI_D),
-        .IOUT  (IOUT),
-        .CLK   (CLK),
-        .RST_N (RST_N),
-        .PD    (PD),
-        .READY (READY)
+        .VDDA     (VDDA),
+        .VDDD     (VDDD),
+        .NIT_S    (NIT_S),
+        .OXI_S    (OXI_S),
+        .NIT_D    (NIT_D),
+        .OXI_D    (OXI_D),
+        .IOUT     (IOUT),
+        .CLK      (CLK),
+        .RST_N    (RST_N),
+        .PD       (PD),
+        .READY    (READY),
+        .CAL      (CAL),
+        .SIGN     (SIGN),
+        .TRIM_IN  (TRIM_IN),
+        .TRIM_OUT (TRIM_OUT),
+        .CAL_FAIL (CAL_FAIL)
     );
 
     // ------------------------------------------------------------------------
@@ -78,6 +97,28 @@ module logic_tb;
     end
 
     // ------------------------------------------------------------------------
+    // SIGN
+    // ------------------------------------------------------------------------
+    // The converter stand-in reads IOUT above zero. The other sources are
+    // SIGN stuck at either level, and a SIGN that toggles every microsecond,
+    // half-way between CLK edges.
+    typedef enum int {CONVERTER, STUCK_LOW, STUCK_HIGH, TOGGLING} sign_source_t;
+    sign_source_t sign_source;
+    logic         toggle;
+
+    initial toggle = 1'b0;
+    always #(TOGGLE_NS) toggle = ~toggle;
+
+    always @* begin
+        case (sign_source)
+            STUCK_LOW:  SIGN = 1'b0;
+            STUCK_HIGH: SIGN = 1'b1;
+            TOGGLING:   SIGN = toggle;
+            default:    SIGN = (IOUT > 0.0);
+        endcase
+    end
+
+    // ------------------------------------------------------------------------
     // Expected edges
     // ------------------------------------------------------------------------
     // Edges are counted from a release, which is VDDS coming up or RST_N
@@ -93,6 +134,9 @@ module logic_tb;
     int rerun_bias_edge;
     int rerun_follow_edge;
     int rerun_ready_edge;
+    int step_cycles;
+    int search_ready_edge;
+    int fallback_ready_edge;
     real gm;
     real iout_final;
 
@@ -111,11 +155,14 @@ module logic_tb;
     int  ready_rise;
     int  ok_edge;
     real iout_at_ready;
+    logic [5:0] trim_at_bias;
 
     always @(posedge CLK) begin
         edges = edges + 1;
         if (ok_edge < 0 && dut.bias_ok_n === 1'b0) ok_edge = edges - mark;
     end
+
+    always @(posedge dut.sequencer.bias_en) #0.001 trim_at_bias = dut.sequencer.trim;
 
     always @(posedge dut.bias_en) if (bias_rise < 0)   bias_rise   = edges - mark;
     always @(negedge dut.bias_en) if (bias_fall < 0)   bias_fall   = edges - mark;
@@ -157,7 +204,7 @@ module logic_tb;
     // ------------------------------------------------------------------------
     // Icarus 13 reads $isunknown of a concatenation as true whatever its
     // bits, so the bits are reduced by XOR, which is X for any X or Z.
-    function automatic logic unknown(input logic [5:0] bits);
+    function automatic logic unknown(input logic [23:0] bits);
         return (^bits) === 1'bx;
     endfunction
 
@@ -167,14 +214,17 @@ module logic_tb;
     logic known;
 
     always @(READY or dut.bias_en or dut.fol_en or dut.sequencer.bias_en
-             or dut.sequencer.fol_en or dut.sequencer.ready) begin
+             or dut.sequencer.fol_en or dut.sequencer.ready or dut.sequencer.trim
+             or TRIM_OUT or CAL_FAIL) begin
         if (frozen === 1'b1)
             fail("an output moved while CLK was stopped");
         if (known === 1'b1 && unknown({READY, dut.bias_en, dut.fol_en, dut.sequencer.bias_en,
-                                       dut.sequencer.fol_en, dut.sequencer.ready}))
-            fail($sformatf("unknown output: READY %b, bias_en %b, fol_en %b, seq %b%b%b",
+                                       dut.sequencer.fol_en, dut.sequencer.ready,
+                                       dut.sequencer.trim, TRIM_OUT, CAL_FAIL}))
+            fail($sformatf("unknown output: READY %b, bias_en %b, fol_en %b, seq %b%b%b, trim %b, TRIM_OUT %b, CAL_FAIL %b",
                            READY, dut.bias_en, dut.fol_en, dut.sequencer.bias_en,
-                           dut.sequencer.fol_en, dut.sequencer.ready));
+                           dut.sequencer.fol_en, dut.sequencer.ready, dut.sequencer.trim,
+                           TRIM_OUT, CAL_FAIL));
     end
 
     // READY is never high without bias_ok, in power-down or in reset. Each
@@ -219,6 +269,14 @@ module logic_tb;
         if (phase > 0.0005) #(PERIOD_NS - phase);
     endtask
 
+    // settled IOUT at the present sensor values with trim word t applied
+    function automatic real expected_iout(input int t);
+        return gm * (dut.GAIN_OXI * (OXI_S - 0.8) - dut.GAIN_NIT * (NIT_S - 0.8)
+                     + 1.0e-3 * (dut.OFFSET_MV + 1.0e-3 * dut.DRIFT_UV_PER_K * (dut.TEMP_C - 27.0)
+                                 + dut.TRIM_STEP_MV * t))
+               + 1.0e-9 * dut.IOUT0_NA;
+    endfunction
+
     function automatic real input_referred(input real current);
         return current / gm;
     endfunction
@@ -250,6 +308,7 @@ module logic_tb;
         check_off("at once after PD rose");
         #(PULSE_NS - 0.001);
         check_off("with PD high");
+        if (dut.sequencer.trim !== 6'd0) fail($sformatf("trim %b with PD high", dut.sequencer.trim));
         PD = 1'b0;
         @(posedge dut.vdds_up);
         mark_now();
@@ -314,10 +373,84 @@ module logic_tb;
     endtask
 
     // ------------------------------------------------------------------------
+    // Trim search
+    // ------------------------------------------------------------------------
+    // FAILED stands for a search that must end with CAL_FAIL.
+    localparam int FAILED = -99;
+
+    // The word the search must find from the converter: the largest T whose
+    // output lies below zero, if T + 1 exists and lies above.
+    function automatic int expected_word();
+        int word;
+        word = FAILED;
+        for (int t = -32; t <= 31; t++)
+            if (expected_iout(t) < 0.0) word = t;
+        return (word == 31) ? FAILED : word;
+    endfunction
+
+    // At pH 7, a nitride shift that puts the output's zero at T = crossing.
+    // A crossing half-way between two codes leaves each decision a margin
+    // of half a step.
+    task automatic set_offset(input real crossing);
+        real base;
+        ph        = 7.0;
+        nit_shift = 0.0;
+        #0.001;
+        base      = input_referred(expected_iout(0));
+        nit_shift = (-1.0e-3 * dut.TRIM_STEP_MV * crossing - base) / (1.0e-3 * NIT_MV * dut.GAIN_NIT);
+        #0.001;
+        align();
+    endtask
+
+    // TRIM_OUT, the applied word and CAL_FAIL against a search's outcome
+    task automatic check_trim(input logic failed, input int word);
+        if (CAL_FAIL !== failed)
+            fail($sformatf("CAL_FAIL %b, expected %b", CAL_FAIL, failed));
+        if (TRIM_OUT !== 6'(word))
+            fail($sformatf("TRIM_OUT %0d (%b), expected %0d", $signed(TRIM_OUT), TRIM_OUT, word));
+        if (dut.sequencer.trim !== 6'(word))
+            fail($sformatf("trim %0d (%b), expected %0d", $signed(dut.sequencer.trim), dut.sequencer.trim, word));
+        $display("  %0s: TRIM_OUT %0d, CAL_FAIL %b", case_name, $signed(TRIM_OUT), CAL_FAIL);
+    endtask
+
+    // A calibrating wake-up from a PD pulse. A good search ends at the
+    // seventh step, a failed one a step later with TRIM_IN applied; the
+    // output then settles to the word that READY comes with.
+    task automatic expect_search(input int word, input logic [5:0] word_in);
+        logic failed;
+        int   applied;
+        failed  = (word == FAILED);
+        applied = failed ? int'($signed(word_in)) : word;
+        CAL     = 1'b1;
+        TRIM_IN = word_in;
+        pd_pulse();
+        iout_final = expected_iout(applied);
+        expect_wake(-1, bias_edge, follow_edge, failed ? fallback_ready_edge : search_ready_edge);
+        if (trim_at_bias !== 6'b100000)
+            fail($sformatf("trim %b as BIAS began, expected -32", trim_at_bias));
+        check_trim(failed, applied);
+        #(STOP_NS);
+        if (!(magnitude(input_referred(IOUT - iout_final)) <= EXACT_V))
+            fail($sformatf("IOUT %g A settled, %g A expected with T = %0d", IOUT, iout_final, applied));
+        align();
+    endtask
+
+    // a good search at a crossing, whose word is checked first
+    task automatic search_at(input real crossing, input int word);
+        set_offset(crossing);
+        if (expected_word() != word)
+            fail($sformatf("the bench's offset gives word %0d, not %0d", expected_word(), word));
+        expect_search(word, 6'd5);
+    endtask
+
+    // ------------------------------------------------------------------------
     // Cases
     // ------------------------------------------------------------------------
     string names [4] = '{"off", "bias", "settle", "ready"};
     int    bad;
+    int    end_codes        [2] = '{-32, 31};
+    int    found_codes      [9] = '{-32, -31, -17, -1, 0, 1, 12, 29, 30};
+    real   beyond_crossings [3] = '{-33.5, 31.5, 40.5};
 
     initial begin
         failures      = 0;
@@ -330,6 +463,10 @@ module logic_tb;
         VDDA          = VDDA_V;
         VDDD          = VDDD_V;
         ph            = PH;
+        nit_shift     = 0.0;
+        CAL           = 1'b0;
+        TRIM_IN       = 6'd0;
+        sign_source   = CONVERTER;
         mark_now();
 
         bias_cycles       = dut.sequencer.BIAS_CYCLES;
@@ -340,13 +477,14 @@ module logic_tb;
         rerun_bias_edge   = 2;
         rerun_follow_edge = rerun_bias_edge + bias_cycles + 1;
         rerun_ready_edge  = rerun_follow_edge + settle_cycles + 1;
+        step_cycles         = dut.sequencer.STEP_CYCLES;
+        search_ready_edge   = ready_edge + 7 * step_cycles;
+        fallback_ready_edge = search_ready_edge + step_cycles;
         gm                = 1.0e-6 * dut.GM_US;
 
         // settled output, from the model's equation at the sensors' values
         #1;
-        iout_final = gm * (dut.GAIN_OXI * (OXI_S - 0.8) - dut.GAIN_NIT * (NIT_S - 0.8)
-                           + 1.0e-3 * (dut.OFFSET_MV + 1.0e-3 * dut.DRIFT_UV_PER_K * (dut.TEMP_C - 27.0)))
-                     + 1.0e-9 * dut.IOUT0_NA;
+        iout_final = expected_iout(0);
         #(LEAD_NS - 1.0);
 
         // reset and power-down from unknown CLK, RST_N and PD
@@ -470,6 +608,93 @@ module logic_tb;
             end
             end_case();
         end
+
+        // CAL low, TRIM_IN at both end codes
+        foreach (end_codes[index]) begin
+            begin_case($sformatf("cal_low_trim_in_%0d", end_codes[index]));
+            ph          = PH;
+            nit_shift   = 0.0;
+            sign_source = CONVERTER;
+            CAL         = 1'b0;
+            TRIM_IN     = 6'(end_codes[index]);
+            pd_pulse();
+            iout_final = expected_iout(end_codes[index]);
+            expect_wake(-1, bias_edge, follow_edge, ready_edge);
+            if (trim_at_bias !== TRIM_IN)
+                fail($sformatf("trim %b as BIAS began, expected TRIM_IN %b", trim_at_bias, TRIM_IN));
+            check_trim(1'b0, end_codes[index]);
+            end_case();
+        end
+
+        // good searches across the range
+        sign_source = CONVERTER;
+        foreach (found_codes[index]) begin
+            begin_case($sformatf("search_finds_%0d", found_codes[index]));
+            search_at(found_codes[index] + 0.5, found_codes[index]);
+            end_case();
+        end
+
+        // offsets beyond each end, and at the top code, which has no code
+        // above it to check
+        foreach (beyond_crossings[index]) begin
+            begin_case($sformatf("search_crossing_at_%0.1f", beyond_crossings[index]));
+            set_offset(beyond_crossings[index]);
+            if (expected_word() != FAILED)
+                fail($sformatf("the bench's offset gives word %0d", expected_word()));
+            expect_search(FAILED, 6'(-7));
+            end_case();
+        end
+
+        // SIGN stuck at each level and toggling, at an offset the
+        // converter would null
+        for (int source = STUCK_LOW; source <= TOGGLING; source++) begin
+            sign_source = sign_source_t'(source);
+            begin_case({"sign_", source == STUCK_LOW ? "stuck_low" : source == STUCK_HIGH ? "stuck_high" : "toggling"});
+            set_offset(3.5);
+            expect_search(FAILED, 6'(-2));
+            end_case();
+        end
+        sign_source = CONVERTER;
+
+        // PD pulse in the search, then a whole search
+        begin_case("pd_in_search");
+        set_offset(-12.5);
+        CAL     = 1'b1;
+        TRIM_IN = 6'd9;
+        pd_pulse();
+        cycles(ready_edge + 3 * step_cycles + 5);
+        check_state("SEARCH", 1'b1, 1'b1, 1'b0);
+        expect_search(-13, 6'd9);
+        end_case();
+
+        // bias_ok lost in the search with CLK running, then a whole search
+        // with the mode and word held from the release
+        begin_case("bias_ok_lost_in_search");
+        set_offset(21.5);
+        CAL     = 1'b1;
+        TRIM_IN = 6'(-4);
+        pd_pulse();
+        cycles(ready_edge + 4 * step_cycles + 7);
+        check_state("SEARCH", 1'b1, 1'b1, 1'b0);
+        CAL     = 1'b0;
+        TRIM_IN = 6'd17;
+        VDDA    = VDDA_LOW_V;
+        #0.001;
+        if (READY !== 1'b0 || dut.bias_en !== 1'b0) fail("READY or bias_en high with VDDA below the trip");
+        #(2.0 * PULSE_NS - 0.001);
+        if (READY !== 1'b0 || CAL_FAIL !== 1'b0) fail("READY or CAL_FAIL high while bias_ok was lost");
+        align();
+        mark_now();
+        VDDA = VDDA_V;
+        begin
+            int ok_at;
+            ok_at      = int'($floor((1000.0 * BIAS_US - LEAD_NS) / PERIOD_NS)) + 2;
+            iout_final = expected_iout(21);
+            expect_wake(-1, 0, ok_at + 2, ok_at + 2 + settle_cycles + 1 + 7 * step_cycles);
+            if (ok_edge != ok_at) fail($sformatf("bias_ok seen at edge %0d, expected %0d", ok_edge, ok_at));
+        end
+        check_trim(1'b0, 21);
+        end_case();
 
         $display("failures = %0d", failures);
         $finish;

@@ -16,8 +16,9 @@ namespace eval model {
                  settle10_us band_end_mv iddd_static_ua ok_level_before_walk_v
                  vdda_trip_v}
         seq     {seq_bias_en_us iddd_seq_ua}
+        trim    {trim_step_mv}
     }
-    variable dc_decks {vi readout}
+    variable dc_decks {vi readout trim}
 
     # threshold shifts of the two sensor models from pH 4.01 to 10.01 (V)
     variable shift_nit [expr {55e-3 * 6.0}]
@@ -120,6 +121,7 @@ proc model::parameters {figures temp} {
         IOUT0_NA       iout0_na
         DRIFT_UV_PER_K drift_uv_per_k
         TEMP_C         {}
+        TRIM_STEP_MV   trim_step_mv
         VDDS_US        vdds_us
         BIAS_US        bias_us
         SETTLE1_US     settle1_us
@@ -155,6 +157,20 @@ proc model::header_text {corner vdda vddd parameters} {
         lappend lines [format "    .%-15s (%.10g)%s" $name $value $end]
     }
     return "[join $lines \n]\n"
+}
+
+# {word failed} of the calibrating wake-up in the Icarus bench's log
+proc model::icarus_trim {text} {
+    set values [figures $text {model_trim_word model_cal_fail} Icarus]
+    set word [dict get $values model_trim_word]
+    set failed [dict get $values model_cal_fail]
+    if {$word != round($word) || $word < -32 || $word > 31} {
+        error "Icarus: trim word $word outside -32 to 31"
+    }
+    if {$failed != 0 && $failed != 1} {
+        error "Icarus: CAL_FAIL read as $failed"
+    }
+    return [list [expr {int($word)}] [expr {int($failed)}]]
 }
 
 # The output per pH of the model from the Icarus bench's log (uA/pH)
@@ -248,7 +264,7 @@ proc model::run_icarus {folder} {
     set channel [open $log r]
     set text [read $channel]
     close $channel
-    return [icarus_slope $text]
+    return [list [icarus_slope $text] {*}[icarus_trim $text]]
 }
 
 proc model::main {} {
@@ -267,7 +283,7 @@ proc model::main {} {
     # block measurements on the transistors
     set figures [simulate vi $folder $tokens]
     lappend tokens \$GM_US [dict get $figures gm_us]
-    foreach name {readout wake seq} {
+    foreach name {readout wake seq trim} {
         set figures [dict merge $figures [simulate $name $folder $tokens]]
     }
     foreach {name value} {ph_first 4.01 ph_last 10.01} {
@@ -287,7 +303,7 @@ proc model::main {} {
     set header [open [file join $folder params.svh] w]
     puts -nonewline $header [header_text $corner $vdda $vddd $parameters]
     close $header
-    set model_slope [run_icarus $folder]
+    lassign [run_icarus $folder] model_slope trim_word cal_failed
     set transistors [dict get $figures ua_per_ph_transistors]
 
     # figures
@@ -304,6 +320,8 @@ proc model::main {} {
     foreach name {gm_secant_us iout_401_ua iout_1001_ua vdds_90_us iddd_static_ua iddd_seq_ua} {
         puts [format "%s = %.6g" $name [dict get $figures $name]]
     }
+    puts "model_trim_word = $trim_word"
+    puts "model_cal_fail = $cal_failed"
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

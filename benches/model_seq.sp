@@ -22,7 +22,10 @@ Cben    bias_en 0 10f
 Cfen    fol_en  0 10f
 Cready  ready   0 1p
 
-Xseq    clk rst pd vdds okn bias_en fol_en ready vdds 0  seq
+* CAL low and TRIM_IN zero: the wake-up of every bench
+Xseq    clk rst pd vdds okn 0 0 0 0 0 0 0 0 bias_en fol_en ready
++       trim0 trim1 trim2 trim3 trim4 trim5 out0 out1 out2 out3 out4 out5 cal_fail
++       vdds 0  seq
 
 * The sequencer's PSP103 transistors lose Newton at sharp clock edges under
 * the project's gear settings (doc/notes/seq-transient-nan.md), so this run

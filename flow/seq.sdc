@@ -32,6 +32,15 @@ set_output_delay -clock clk -min 0.0                    [all_outputs]
 set_max_delay -ignore_clock_latency [expr {0.5 * $period}] -from $asynchronous
 set_false_path -hold -from $asynchronous
 
+# sampled inputs
+# SIGN enters its own two-flop synchroniser, and CAL and TRIM_IN are held
+# steady from before the PD release, whose edge takes them. They keep the
+# setup check against the input delay and have no hold check.
+set sampled [get_ports {cal sign trim_in*}]
+set_input_delay -clock clk -max [expr {0.2 * $period}] $sampled
+set_input_delay -clock clk -min 0.0                    $sampled
+set_false_path -hold -from $sampled
+
 # derates
 set_timing_derate -early 0.95
 set_timing_derate -late  1.05

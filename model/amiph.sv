@@ -7,6 +7,7 @@ module amiph #(
     // wake-up counts of the sequencer
     parameter int  BIAS_CYCLES    = 4,
     parameter int  SETTLE_CYCLES  = 26,
+    parameter int  STEP_CYCLES    = 20,
 
     // channels
     parameter real GAIN_NIT       = 1.0,
@@ -23,6 +24,9 @@ module amiph #(
     parameter real DRIFT_UV_PER_K = 0.0,
     parameter real TEMP_C         = 27.0,
 
+    // trim, input-referred per step of T
+    parameter real TRIM_STEP_MV   = 0.25,
+
     // timing
     parameter real VDDS_US        = 1.0,
     parameter real BIAS_US        = 3.0,
@@ -36,17 +40,22 @@ module amiph #(
     parameter real IDDA_PD_NA     = 66.0,
     parameter real IDDD_PD_NA     = 1.3
 ) (
-    input  real  VDDA,
-    input  real  VDDD,
-    input  real  NIT_S,
-    input  real  OXI_S,
-    output real  NIT_D,
-    output real  OXI_D,
-    output real  IOUT,
-    input  logic CLK,
-    input  logic RST_N,
-    input  logic PD,
-    output logic READY
+    input  real        VDDA,
+    input  real        VDDD,
+    input  real        NIT_S,
+    input  real        OXI_S,
+    output real        NIT_D,
+    output real        OXI_D,
+    output real        IOUT,
+    input  logic       CLK,
+    input  logic       RST_N,
+    input  logic       PD,
+    output logic       READY,
+    input  logic       CAL,
+    input  logic       SIGN,
+    input  logic [5:0] TRIM_IN,
+    output logic [5:0] TRIM_OUT,
+    output logic       CAL_FAIL
 );
 
     // ------------------------------------------------------------------------
@@ -71,12 +80,15 @@ module amiph #(
     // ------------------------------------------------------------------------
     // Switched logic supply and sequencer
     // ------------------------------------------------------------------------
-    logic vddd_on;
-    logic vdds_up;
-    logic bias_en_s;
-    logic fol_en_s;
-    logic ready_s;
-    logic bias_ok_n;
+    logic       vddd_on;
+    logic       vdds_up;
+    logic       bias_en_s;
+    logic       fol_en_s;
+    logic       ready_s;
+    logic       bias_ok_n;
+    logic [5:0] trim_s;
+    logic [5:0] trim_out_s;
+    logic       cal_fail_s;
 
     assign vddd_on = (VDDD >= VDDD_MIN_V);
 
@@ -90,20 +102,29 @@ module amiph #(
 
     seq #(
         .BIAS_CYCLES   (BIAS_CYCLES),
-        .SETTLE_CYCLES (SETTLE_CYCLES)
+        .SETTLE_CYCLES (SETTLE_CYCLES),
+        .STEP_CYCLES   (STEP_CYCLES)
     ) sequencer (
         .clk       (CLK),
         .rst_n     (RST_N),
         .pd        (PD),
         .por_n     (vdds_up),
         .bias_ok_n (bias_ok_n),
+        .cal       (CAL),
+        .sign      (SIGN),
+        .trim_in   (TRIM_IN),
         .bias_en   (bias_en_s),
         .fol_en    (fol_en_s),
-        .ready     (ready_s)
+        .ready     (ready_s),
+        .trim      (trim_s),
+        .trim_out  (trim_out_s),
+        .cal_fail  (cal_fail_s)
     );
 
-    // READY is clamped low while VDDS is down
-    assign READY = ready_s & vdds_up;
+    // outputs clamped low while VDDS is down
+    assign READY    = ready_s & vdds_up;
+    assign TRIM_OUT = trim_out_s & {6{vdds_up}};
+    assign CAL_FAIL = cal_fail_s & vdds_up;
 
     // ------------------------------------------------------------------------
     // Enables in the VDDA domain and bias_ok
@@ -128,9 +149,11 @@ module amiph #(
     // Channels and converter
     // ------------------------------------------------------------------------
     // input-referred differential input, settled
+    // A rising T raises IOUT, as a rising nitride threshold does.
     function automatic real settled_input();
         return GAIN_OXI * (OXI_S - SOURCE_PH7_V) - GAIN_NIT * (NIT_S - SOURCE_PH7_V)
-               + 1.0e-3 * (OFFSET_MV + 1.0e-3 * DRIFT_UV_PER_K * (TEMP_C - 27.0));
+               + 1.0e-3 * (OFFSET_MV + 1.0e-3 * DRIFT_UV_PER_K * (TEMP_C - 27.0)
+                           + TRIM_STEP_MV * $itor($signed(trim_s)));
     endfunction
 
     real  input_v;
@@ -192,7 +215,7 @@ module amiph #(
     endtask
 
     always #(STEP_NS) update();
-    always @(NIT_S or OXI_S or fol_en or vdds_request or bias_en) update();
+    always @(NIT_S or OXI_S or fol_en or vdds_request or bias_en or trim_s) update();
 
     // ------------------------------------------------------------------------
     // Supply currents by mode

@@ -44,14 +44,26 @@ proc spice_netlist::flat_text {text} {
     return $text
 }
 
-# the ports of a module, in the order of its header
+# The ports of a module, in the order of its header. A bus declared as
+# [HIGH:LOW] becomes one port a bit, NAME_LOW first, as its nets are named.
 proc spice_netlist::module_ports {text module} {
     set text [flat_text $text]
     if {![regexp "module $module ?\\((\[^)\]*)\\)" $text -> header]} {
         error "no module $module"
     }
     set ports {}
-    foreach port [split $header ,] { lappend ports [net_name $port] }
+    foreach port [split $header ,] {
+        set port [string trim $port]
+        set range "(?:input|output|inout) (?:wire )?\\\[(\\d+):(\\d+)\\\] ?[regsub -all {\W} $port {\\&}] ?;"
+        if {[regexp $range $text -> high low]} {
+            if {$high < $low} { error "bus $port runs \[$high:$low\]; LSB first expected at the right" }
+            for {set bit $low} {$bit <= $high} {incr bit} {
+                lappend ports [net_name "$port\[$bit\]"]
+            }
+        } else {
+            lappend ports [net_name $port]
+        }
+    }
     return $ports
 }
 

@@ -69,6 +69,24 @@ flow_expect_error "garbled DRC line" {flow_report::drc_count [lindex [flow_texts
 flow_expect_error "no corner" {flow_report::figures {} ""}
 
 # ----------------------------------------------------------------------------
+# Netlist ports
+# ----------------------------------------------------------------------------
+# A bus becomes one port a bit, LSB first, named as its nets; a split
+# netlist's ports keep their order with the trailing mark dropped.
+source [file join [file dirname [info script]] .. scripts spice_netlist.tcl]
+set flow_ports [spice_netlist::module_ports [flow_report::text [file join $flow_cases flow_ports_bus.v]] seq]
+report "flow bus ports" [expr {$flow_ports eq {clk trim_in_0 trim_in_1 trim_in_2 trim_in_3 trim_in_4 trim_in_5 ready trim_out_0 trim_out_1}}] \
+    "read $flow_ports"
+set flow_ports [spice_netlist::module_ports "module seq(clk, trim_in_0_, trim_in_1_); input clk; input trim_in_0_; input trim_in_1_; endmodule" seq]
+report "flow split ports" [expr {$flow_ports eq {clk trim_in_0 trim_in_1}}] "read $flow_ports"
+flow_expect_error "bus with its LSB at the left" {
+    spice_netlist::module_ports [flow_report::text [file join $flow_cases flow_ports_reversed.v]] seq
+}
+flow_expect_error "ports of a missing module" {
+    spice_netlist::module_ports [flow_report::text [file join $flow_cases flow_ports_bus.v]] other
+}
+
+# ----------------------------------------------------------------------------
 # Summary
 # ----------------------------------------------------------------------------
 report_end flow $flow_mark

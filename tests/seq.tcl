@@ -37,14 +37,21 @@ set seq_mark [report_begin]
 set seq_bench {`timescale 1ns / 1ps
 module bench;
     reg clk = 0, rst_n = 0, pd = 1, por_n = 0, bias_ok_n = 1;
-    wire bias_en, fol_en, ready;
+    reg cal = 0, sign = 0, sign_follows = 0;
+    reg [5:0] trim_in = 0;
+    wire bias_en, fol_en, ready, cal_fail;
+    wire [5:0] trim, trim_out;
     integer violations = 0;
     integer cycles_to_ready;
     reg went_off;
 
     seq dut (.clk(clk), .rst_n(rst_n), .pd(pd), .por_n(por_n),
-             .bias_ok_n(bias_ok_n), .bias_en(bias_en), .fol_en(fol_en),
-             .ready(ready));
+             .bias_ok_n(bias_ok_n), .cal(cal), .sign(sign), .bias_en(bias_en),
+             .fol_en(fol_en), .ready(ready), .cal_fail(cal_fail), BUSES);
+
+    // converter stand-in: the output lies above zero from T = 12 up
+    always @(trim or sign_follows)
+        if (sign_follows) sign = ($signed(trim) > 6'sd11);
 
     always @(bias_ok_n or ready) begin
         #0.001;
@@ -136,6 +143,24 @@ module bench;
         run_to_ready(100);
         check("no_ready_while_bias_ok_lost", ready === 1'b0);
 
+        // calibrating wake-ups, from SIGN of the stand-in and stuck low
+        bias_ok_n = 0;
+        pd = 1;
+        cal = 1;
+        trim_in = 6'd3;
+        sign_follows = 1;
+        #1000 pd = 0;
+        run_to_ready(400);
+        check("search_finds_word", ready === 1'b1 && cal_fail === 1'b0
+              && trim_out === 6'd11 && trim === 6'd11);
+        pd = 1;
+        sign_follows = 0;
+        sign = 0;
+        #1000 pd = 0;
+        run_to_ready(400);
+        check("search_stuck_fails", ready === 1'b1 && cal_fail === 1'b1
+              && trim_out === 6'd3 && trim === 6'd3);
+
         // READY never high while bias_ok_n is high
         $display("CHECK ready_never_with_bias_ok_n %0s violations=%0d",
                  violations == 0 ? "PASS" : "FAIL", violations);
@@ -148,13 +173,27 @@ endmodule
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
-# Compiles and runs the bench on a set of sources; returns a dict of check
-# name to PASS or FAIL, with "bench" FAIL when it did not compile or finish.
-proc seq_run {name sources} {
+# Bus connections of the bench: whole buses on the RTL, and one bit a port
+# on the netlist, whose ports Yosys has split as NAME_N_.
+proc seq_buses {split} {
+    set connections {}
+    foreach bus {trim_in trim trim_out} {
+        if {$split} {
+            for {set bit 0} {$bit < 6} {incr bit} {
+                lappend connections [format {.%s_%d_(%s[%d])} $bus $bit $bus $bit]
+            }
+        } else {
+            lappend connections [format {.%s(%s)} $bus $bus]
+        }
+    }
+    return [join $connections ", "]
+}
+
+proc seq_run {name sources {split 0}} {
     global seq_folder seq_bench seq_whole
     set bench [file join $seq_folder bench.v]
     set out [open $bench w]
-    puts -nonewline $out [string map [list WHOLE $seq_whole] $seq_bench]
+    puts -nonewline $out [string map [list WHOLE $seq_whole BUSES [seq_buses $split]] $seq_bench]
     close $out
     set image [file join $seq_folder $name.vvp]
     set log   [file join $seq_folder $name.log]
@@ -199,7 +238,7 @@ if {[auto_execok iverilog] eq "" || [auto_execok vvp] eq ""} {
         report "seq netlist" 0 "$seq_netlist missing; run make seq"
     } else {
         seq_expect_pass netlist [seq_run netlist [list $seq_netlist \
-            [file join $seq_models sg13g2_udp.v] [file join $seq_models sg13g2_stdcell.v]]]
+            [file join $seq_models sg13g2_udp.v] [file join $seq_models sg13g2_stdcell.v]] 1]
     }
     seq_expect_pass rtl [seq_run rtl [list [file join $seq_root rtl seq.sv]]]
 
