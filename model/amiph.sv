@@ -148,12 +148,17 @@ module amiph #(
     // ------------------------------------------------------------------------
     // Channels and converter
     // ------------------------------------------------------------------------
+    // trim's input-referred shift
+    real trim_mv;
+
+    always_comb trim_mv = TRIM_STEP_MV * $itor($signed(trim_s));
+
     // input-referred differential input, settled
     // A rising T raises IOUT, as a rising nitride threshold does.
     function automatic real settled_input();
         return GAIN_OXI * (OXI_S - SOURCE_PH7_V) - GAIN_NIT * (NIT_S - SOURCE_PH7_V)
                + 1.0e-3 * (OFFSET_MV + 1.0e-3 * DRIFT_UV_PER_K * (TEMP_C - 27.0)
-                           + TRIM_STEP_MV * $itor($signed(trim_s)));
+                           + trim_mv);
     endfunction
 
     real  input_v;
@@ -215,7 +220,7 @@ module amiph #(
     endtask
 
     always #(STEP_NS) update();
-    always @(NIT_S or OXI_S or fol_en or vdds_request or bias_en or trim_s) update();
+    always @(NIT_S or OXI_S or fol_en or vdds_request or bias_en or trim_mv) update();
 
     // ------------------------------------------------------------------------
     // Supply currents by mode

@@ -30,7 +30,7 @@ module seq #(
 
     // Gray-coded path OFF, BIAS, SETTLE, then READY directly or through
     // SEARCH. SEARCH to READY moves two bits, but fol_en and the OR of
-    // bias_en hold through it and READY needs both bits low.
+    // bias_en hold through it, and ready decodes only once both are low.
     typedef enum logic [2:0] {
         OFF    = 3'b000,
         BIAS   = 3'b001,
@@ -59,6 +59,8 @@ module seq #(
     logic [5:0]            trim_hold;
     logic [5:0]            code;
     logic [2:0]            step;
+    logic                  above_pair;
+    logic                  found;
     logic                  unsteady;
     logic                  step_end;
     logic                  above;
@@ -129,15 +131,17 @@ module seq #(
     // ------------------------------------------------------------------------
     // Search decisions
     // ------------------------------------------------------------------------
-    // code is the offset-binary word U = T + 32, so T is code with its top
-    // bit inverted. At a step's last edge the trial bit is dropped when the
-    // output lies above zero, and the next bit is tried. After bit 0 the
-    // check step applies the code above a kept bit 0, or the code itself
-    // after a dropped one, and the pair passes when SIGN then reads the
-    // other way. A kept bit 0 at 63 has no code above it and fails.
+    // The search runs on the applied word itself: code is its offset-binary
+    // form U = T + 32, T with the top bit inverted. At a step's last edge
+    // the trial bit is dropped when the output lies above zero, and the next
+    // bit is tried. After bit 0 the check step applies the code above a kept
+    // bit 0 (above_pair set), or the code itself after a dropped one, and
+    // the pair passes when SIGN then reads the other way. A kept bit 0 at
+    // 63 has no code above it and fails.
     // A failed search applies TRIM_IN for one more step before READY, so
     // that the output has settled to it; a good one ends one step earlier,
     // with the output one code away from the word it then applies.
+    assign code     = {~trim[5], trim[4:0]};
     assign step_end = (count >= COUNT_BITS'(STEP_CYCLES - 1));
 
     always_comb begin
@@ -150,7 +154,7 @@ module seq #(
         end
     end
 
-    assign check_pass = code[0] ? (above && code != 6'h3f) : !above;
+    assign check_pass = above_pair ? above : (!code[0] && !above);
 
     function automatic logic [5:0] twos(input logic [5:0] offset_binary);
         return {~offset_binary[5], offset_binary[4:0]};
@@ -163,23 +167,22 @@ module seq #(
     // BIAS on with CAL until the search applies its trials.
     always_ff @(posedge clk or negedge clear_n) begin
         if (!clear_n) begin
-            state    <= OFF;
-            count    <= '0;
-            code     <= '0;
-            step     <= '0;
-            unsteady <= 1'b0;
-            trim     <= '0;
-            trim_out <= '0;
-            cal_fail <= 1'b0;
+            state      <= OFF;
+            count      <= '0;
+            step       <= '0;
+            unsteady   <= 1'b0;
+            above_pair <= 1'b0;
+            found      <= 1'b0;
+            trim       <= '0;
+            cal_fail   <= 1'b0;
         end else begin
             case (state)
                 OFF: begin
                     count <= '0;
                     if (running) begin
                         state    <= BIAS;
-                        code     <= '0;
                         trim     <= cal_mode ? twos(6'd0) : trim_hold;
-                        trim_out <= trim_hold;
+                        found    <= 1'b0;
                         cal_fail <= 1'b0;
                     end else begin
                         trim <= '0;
@@ -202,7 +205,6 @@ module seq #(
                         count    <= '0;
                         step     <= '0;
                         unsteady <= 1'b0;
-                        code     <= 6'b100000;
                         trim     <= twos(6'b100000);
                     end else begin
                         state <= READY;
@@ -222,18 +224,16 @@ module seq #(
                         if (above != sign_last) unsteady <= 1'b1;
 
                         if (step < 3'(CHECK_STEP - 1)) begin
-                            code <= trial;
                             trim <= twos(trial);
                         end else if (step == 3'(CHECK_STEP - 1)) begin
-                            code <= decided;
-                            trim <= twos((decided[0] && decided != 6'h3f) ? decided + 6'd1 : decided);
+                            above_pair <= decided[0] && decided != 6'h3f;
+                            trim       <= twos((decided[0] && decided != 6'h3f) ? decided + 6'd1 : decided);
                         end else if (step == 3'(CHECK_STEP) && check_pass && !unsteady && above == sign_last) begin
-                            state    <= READY;
-                            trim     <= twos(code);
-                            trim_out <= twos(code);
+                            state <= READY;
+                            found <= 1'b1;
+                            if (above_pair) trim <= trim - 6'd1;
                         end else if (step == 3'(CHECK_STEP)) begin
                             trim     <= trim_hold;
-                            trim_out <= trim_hold;
                             cal_fail <= 1'b1;
                         end else begin
                             state <= READY;
@@ -253,6 +253,11 @@ module seq #(
             endcase
         end
     end
+
+    // TRIM_OUT follows the applied word once a search has found it. Its
+    // select and data change on the edge that raises READY, so it may
+    // glitch there, and is read once READY is high.
+    assign trim_out = found ? trim : trim_hold;
 
     assign bias_en = state[0] | state[1];
     assign fol_en  = state[1];

@@ -1,5 +1,5 @@
 # ============================================================================
-# seq.tcl    sequencer READY clear with the clock stopped
+# seq.tcl    sequencer READY clear and trim search, RTL and netlist
 # ============================================================================
 # The same Icarus bench drives the synthesised netlist (with the kit's cell
 # models), the RTL, and a copy of the RTL patched with the deliberate test
