@@ -2,12 +2,12 @@
 * ============================================================================
 * model_trim.sp    trim step at DC, deck of benches/model.tcl
 * ============================================================================
-* benches/model.tcl writes this deck as run.sp in a folder of its own. The
-* run's cells come first, so that the fixture's own includes define only
-* what they lack (ngspice keeps the first definition of a subcircuit).
+* benches/model.tcl writes this deck as run.sp in a folder of its own, with
+* the readout fixture of benches/readout.sp less the cells that the run
+* defines.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/benches/readout.sp
+.include $READOUT
 
 * ----------------------------------------------------------------------------
 * Readout at pH 7, trim word from the VDDS domain

@@ -207,6 +207,25 @@ if {[auto_execok iverilog] eq "" || [auto_execok vvp] eq ""} {
 }
 
 # ----------------------------------------------------------------------------
+# Fixture less the run's cells
+# ----------------------------------------------------------------------------
+set model_names [model::subckt_names [file join $model_cases model_fixture.sp]]
+report "model subcircuit names through an include" [expr {$model_names eq {dup inner keep}}] "read $model_names"
+set model_text [model::fixture [file join $model_cases model_fixture.sp] {dup}]
+report "model fixture less a defined cell" [expr {
+    [regexp -nocase {\.subckt inner } $model_text] && [regexp {\.subckt keep } $model_text]
+    && ![regexp {\.subckt dup } $model_text] && [regexp {X1 A B dup} $model_text]
+    && ![regexp -line {^\.include} $model_text]}] $model_text
+set model_text [model::fixture [file join $model_cases model_fixture.sp] {}]
+report "model fixture with nothing defined" [expr {[regexp {\.subckt dup } $model_text]}] $model_text
+model_fails "fixture with a missing include" {
+    model::fixture [file join $model_cases model_fixture_missing.sp] {}
+} {model_fixture_none.sp}
+model_fails "fixture with a subcircuit left open" {
+    model::fixture [file join $model_cases model_fixture_open.sp] {}
+} {without .ends}
+
+# ----------------------------------------------------------------------------
 # Trim step deck on a behavioural fixture
 # ----------------------------------------------------------------------------
 # benches/model_trim.sp runs on tests/cases/model_trim_readout.sp in place of
@@ -236,8 +255,10 @@ proc model_trim_deck {name up down {strip ""}} {
 
     set saved [expr {[info exists ::env(SPICE_USERINIT_DIR)] ? $::env(SPICE_USERINIT_DIR) : ""}]
     set ::env(SPICE_USERINIT_DIR) [file join $root init]
+    set cells [file join $model_cases model_trim_cells.sp]
     set tokens [list \$SIGNOFF_HEADER [file join $model_cases model_trim_header.sp] \
-                     \$SIGNOFF_NETLIST [file join $model_cases model_trim_cells.sp] \$ROOT $root]
+                     \$SIGNOFF_NETLIST $cells \$ROOT $root]
+    lappend tokens {*}[model::readout_token $root [file join $root run] $cells]
     set failed [catch {model::simulate trim [file join $root run] $tokens} result]
     if {$saved eq ""} {
         unset ::env(SPICE_USERINIT_DIR)

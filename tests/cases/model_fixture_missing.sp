@@ -1,0 +1,2 @@
+* fixture whose include is missing
+.include model_fixture_none.sp
