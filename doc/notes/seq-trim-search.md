@@ -21,15 +21,26 @@ code lies above it for the check, and it fails like an offset beyond the
 range. On a good search the applied word moves by one step at READY, so
 IOUT is 0.25 mV (input-referred) from its final value then.
 
+The first version kept U, the applied word and TRIM_OUT in registers of
+their own (46 flip-flops). The search now runs on the applied word itself,
+with one flag for the code above a kept bit 0, and TRIM_OUT is selected
+from the applied word or the held TRIM_IN (36 flip-flops).
+
 | Netlist | Cells | Transistors |
 |---|---|---|
 | build/seq/seq.spice before | 58 | 642 |
-| build/seq/seq.spice with the search | 281 | 2906 |
+| build/seq/seq.spice, first version | 281 | 2906 |
+| build/seq/seq.spice, search on the applied word | 251 | 2450 |
 | build/flow/seq.spice before | 80 | 736 |
-| build/flow/seq.spice with the search | 367 | 3356 |
+| build/flow/seq.spice, first version | 367 | 3356 |
 
-The 46 flip-flops (32 transistors each) are half of the synthesised
-count: 24 of them hold the trim words (TRIM_IN held, U, trim, TRIM_OUT).
+## Transient cost
+The routed netlist's transient cost grew faster than its size. The deck of
+model_seq.sp, run for 1 us on the first version's routed netlist, took
+65.5 s of analysis against 6.0 s before (614 time points against 461, 32
+against 3.9 ms an iteration); KLU in place of SPARSE gave 54.9 s. The
+seq deck of the model bench took 604 s of CPU at tt_3v3_27C. The
+whole-circuit benches, which simulate the same netlist, will slow too.
 
 ## Runs
 `tclsh benches/logic.tcl` and `signoff sim signoff/amiph.toml logic --out
