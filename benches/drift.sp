@@ -11,8 +11,8 @@ Xro     vdda vdds 0 ref phn pho iout vn vo ns os nd od vn2 vn2c t0 t1 t2 t3 t4 t
 +       readout
 Xref    ref reftrim
 
-* trim word, two's complement: each bit ramps with vtramp from 0 to the
-* level of its vte source (benches/trim_word.ngs)
+* trim word, two's complement, each bit a level from 0 to 1: it ramps with
+* vtramp from 0 to the value of its vte source (benches/trim_word.ngs)
 Vtramp  tramp 0 0
 Vte0    te0 0 0
 Vte1    te1 0 0
@@ -39,8 +39,6 @@ source benches/servo.ngs
 op
 let vref = v(ref)
 set vref = "$&vref"
-let trim_level = v(vdds)
-set trim_high = "$&trim_level"
 alter v.xref.vuse dc = 0
 alter v.xref.vtrim dc = $vref
 

@@ -10,7 +10,7 @@
 .include $READOUT
 
 * ----------------------------------------------------------------------------
-* Readout at pH 7, trim word from the VDDS domain
+* Readout at pH 7, trim word as bit levels from 0 to 1
 * ----------------------------------------------------------------------------
 Vdda    vdda 0 dc {vdd} pwl(0 0 2u {vdd})
 Vdds    vdds 0 dc {vddd} pwl(0 0 2u {vddd})
@@ -19,7 +19,7 @@ Vpho    pho  0 7
 Vvg     vg   0 1.5
 Viout   iout vg 0
 
-* trim word: each bit ramps with vtramp to the level of its vte source
+* trim word: each bit ramps with vtramp to the value of its vte source
 * (benches/trim_word.ngs)
 Vtramp  tramp 0 0
 Vte0    te0 0 0
@@ -44,9 +44,7 @@ source benches/equilibrium.ngs
 source benches/servo.ngs
 op
 let zero = i(viout)
-let high = v(vdds)
 set zero = "$&zero"
-set high = "$&high"
 
 * sensitivity to the nitride threshold, moved by 5.5 mV
 alter vphn dc = 7.1
@@ -56,7 +54,6 @@ set sens = "$&sens"
 alter vphn dc = 7
 
 * T = +1 and T = -1, each ramped in from T = 0
-set trim_high = $high
 set trim_code = 33
 source benches/trim_word.ngs
 let up = ($trim_iout - $zero) / $sens * 1000

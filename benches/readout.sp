@@ -6,7 +6,6 @@
 * in volts; the oxide side uses the nitride model, so both sensors are the
 * same device unless the bench gives them other slopes.
 .include ../spice/core.sp
-.include ../spice/trim_shift.sp
 .include isfet.sp
 
 * one Is2 unit as the schematic draws it, for the channel bench's knee replica
@@ -21,8 +20,25 @@ Xlsb    VDDA VDDS VSS ENIN BEN BENB                              level_shift
 Xlsf    VDDA VDDS VSS ENIN FEN FENB                              level_shift
 
 * trim word
-Xtrim   VDDA VDDS VSS T0 T1 T2 T3 T4 T5
-+       U0 U1 U2 U3 U4 U5 UB0 UB1 UB2 UB3 UB4 UB5 trim_shift
+* T0 to T5 carry the bits of the two's complement word as levels from 0 to 1.
+* They drive the trim lines at the level of the follower enable, the
+* output level of the macro's own shifters, because the ratioed stage of a
+* shifter switches within a few millivolts of its input, and Newton loses
+* the operating point that a bench steps through it. The sign bit is
+* crossed, which turns T into U = T + 32 for the nitride; the oxide takes
+* the complement UB.
+Bu0     U0  VSS V = V(FEN) * V(T0)
+Bu1     U1  VSS V = V(FEN) * V(T1)
+Bu2     U2  VSS V = V(FEN) * V(T2)
+Bu3     U3  VSS V = V(FEN) * V(T3)
+Bu4     U4  VSS V = V(FEN) * V(T4)
+Bu5     U5  VSS V = V(FEN) * (1 - V(T5))
+Bub0    UB0 VSS V = V(FEN) * (1 - V(T0))
+Bub1    UB1 VSS V = V(FEN) * (1 - V(T1))
+Bub2    UB2 VSS V = V(FEN) * (1 - V(T2))
+Bub3    UB3 VSS V = V(FEN) * (1 - V(T3))
+Bub4    UB4 VSS V = V(FEN) * (1 - V(T4))
+Bub5    UB5 VSS V = V(FEN) * V(T5)
 
 * bias, core and V-I converter
 Xdrive  VDDA VSS BEN BENB PULLUP_GATE                                          pd_drive

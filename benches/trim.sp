@@ -16,8 +16,8 @@ Vpho    pho  0 7
 Vvg     vg   0 1.5
 Viout   iout vg 0
 
-* trim word, two's complement: each bit ramps with vtramp from 0 to the
-* level of its vte source (benches/trim_word.ngs)
+* trim word, two's complement, each bit a level from 0 to 1: it ramps with
+* vtramp from 0 to the value of its vte source (benches/trim_word.ngs)
 Vtramp  tramp 0 0
 Vte0    te0 0 0
 Vte1    te1 0 0
@@ -60,8 +60,6 @@ alter vphn dc = 7
 * ----------------------------------------------------------------------------
 * Every code from -32 to +31, each ramped in from T = 0
 * ----------------------------------------------------------------------------
-let trim_level = v(vdds)
-set trim_high = "$&trim_level"
 set trim_code = 0
 while $trim_code < 64
   source benches/trim_word.ngs

@@ -11,7 +11,7 @@
 + T0 T1 T2 T3 T4 T5 slope_n=55m slope_o=55m
 Bns     NS  VSS V = V(REF) - {slope_n} * (V(PHN) - 7)
 Bos     OS  VSS V = V(REF) - {slope_o} * (V(PHO) - 7)
-Bword   word VSS V = (V(T0) + 2*V(T1) + 4*V(T2) + 8*V(T3) + 16*V(T4) - 32*V(T5)) / V(VDDS)
+Bword   word VSS V = V(T0) + 2*V(T1) + 4*V(T2) + 8*V(T3) + 16*V(T4) - 32*V(T5)
 Bout    VSS IOUT I = 50u * (V(OS) - V(NS)
 +                           + 1m * (V(word) > 0 ? STEP_UP : STEP_DOWN) * V(word))
 

@@ -9,9 +9,9 @@
 
 .subckt readout VDDA VDDS VSS REF PHN PHO IOUT VN VO NS OS ND OD VN2 VN2C
 + T0 T1 T2 T3 T4 T5 slope_n=55m slope_o=55m
-Bword   TW  VSS V = (V(T0) > 0.6 ? 1 : 0) + (V(T1) > 0.6 ? 2 : 0) + (V(T2) > 0.6 ? 4 : 0)
-+                 + (V(T3) > 0.6 ? 8 : 0) + (V(T4) > 0.6 ? 16 : 0)
-+                 - (V(T5) > 0.6 ? {trim_weight5} : 0)
+Bword   TW  VSS V = (V(T0) > 0.5 ? 1 : 0) + (V(T1) > 0.5 ? 2 : 0) + (V(T2) > 0.5 ? 4 : 0)
++                 + (V(T3) > 0.5 ? 8 : 0) + (V(T4) > 0.5 ? 16 : 0)
++                 - (V(T5) > 0.5 ? {trim_weight5} : 0)
 Bns     NS  VSS V = V(REF) + 2.3875 - 0.995*{slope_n}*(V(PHN) - 7) - 0.25m*V(TW)
 Bos     OS  VSS V = V(REF) + 2.3875 - 0.995*{slope_o}*(V(PHO) - 7)
 Bvn     VN  VSS V = V(NS)
