@@ -39,6 +39,8 @@ source benches/servo.ngs
 op
 let vref = v(ref)
 set vref = "$&vref"
+let trim_zero = i(viout)
+set trim_zero = "$&trim_zero"
 alter v.xref.vuse dc = 0
 alter v.xref.vtrim dc = $vref
 
@@ -52,16 +54,20 @@ set trim_kept_code = $trim_code
 dc vphn 7 7.1 0.1 temp 27 -20 -4.7
 let last = length(i(viout)) - 1
 let cold0 = i(viout)[last - 1]
-let cold = cold0 / ((i(viout)[last] - cold0) / 5.5m)
+let cold_sens = (i(viout)[last] - cold0) / 5.5m
+let cold = cold0 / cold_sens
 set cold = "$&cold"
 set cold0 = "$&cold0"
+set cold_sens = "$&cold_sens"
 
 dc vphn 7 7.1 0.1 temp 27 85 5.8
 let last = length(i(viout)) - 1
 let hot0 = i(viout)[last - 1]
-let hot = hot0 / ((i(viout)[last] - hot0) / 5.5m)
+let hot_sens = (i(viout)[last] - hot0) / 5.5m
+let hot = hot0 / hot_sens
 set hot = "$&hot"
 set hot0 = "$&hot0"
+set hot_sens = "$&hot_sens"
 
 * both ends again by Newton from the 27 C seed
 alter vphn dc = 7
@@ -75,20 +81,17 @@ let hot_check = (i(viout) - $hot0) * 1e9
 set hot_check = "$&hot_check"
 
 * both ends again with the word found at 27 C, ramped in from T = 0 at
-* each end, with the nitride threshold at pH 7 and 7.1 at every step of
-* the ramp (benches/trim_word.ngs)
+* each end (benches/trim_word.ngs) and referred to the input by the
+* untrimmed sensitivity there
 set trim_code = $trim_kept_code
-source benches/trim_bits.ngs
-dc vphn 7 7.1 0.1 vtramp 0 1 0.1
-let last = length(i(viout)) - 1
-let trim_hot0 = i(viout)[last - 1]
-let trim_hot = trim_hot0 / ((i(viout)[last] - trim_hot0) / 5.5m)
+set trim_zero = $hot0
+source benches/trim_word.ngs
+let trim_hot = $trim_iout / $hot_sens
 set trim_hot = "$&trim_hot"
 option temp = -20
-dc vphn 7 7.1 0.1 vtramp 0 1 0.1
-let last = length(i(viout)) - 1
-let trim_cold0 = i(viout)[last - 1]
-let trim_cold = trim_cold0 / ((i(viout)[last] - trim_cold0) / 5.5m)
+set trim_zero = $cold0
+source benches/trim_word.ngs
+let trim_cold = $trim_iout / $cold_sens
 set trim_cold = "$&trim_cold"
 
 let drift = ($hot - $cold) * 1000

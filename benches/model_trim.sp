@@ -54,6 +54,7 @@ set sens = "$&sens"
 alter vphn dc = 7
 
 * T = +1 and T = -1, each ramped in from T = 0
+set trim_zero = $zero
 set trim_code = 33
 source benches/trim_word.ngs
 let up = ($trim_iout - $zero) / $sens * 1000

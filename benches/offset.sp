@@ -50,6 +50,7 @@ echo "sens_us = $&sens_us"
 
 * trim search and the offset left after it
 alter vphn dc = 7
+set trim_zero = $iout0
 source benches/search.ngs
 let trim_offset = $trim_iout / $sens * 1000
 let trim_word = $trim_code - 32
@@ -57,16 +58,10 @@ echo "trim_offset_mv = $&trim_offset"
 echo "trim_word = $&trim_word"
 echo "trim_fail = $trim_fail"
 
-* steps at the carries into the two upper bits
-foreach trim_low 15 31 47
-  set trim_code = $trim_low
-  source benches/trim_word.ngs
-  set carry_low = $trim_iout
-  let trim_next = $trim_low + 1
-  set trim_code = "$&trim_next"
-  source benches/trim_word.ngs
-  let carry_step = ($trim_iout - $carry_low) / $sens * 1000
-  echo "carry_step_mv = $&carry_step"
-end
+* step at the carry into the sign bit, where 31 units give way to 32 others
+set trim_code = 31
+source benches/trim_word.ngs
+let carry_step = ($iout0 - $trim_iout) / $sens * 1000
+echo "carry_step_mv = $&carry_step"
 .endc
 .end

@@ -2,7 +2,9 @@
 .include spice/amiph.sp
 .include benches/isfet.sp
 .include benches/trim_in.inc
-.param trim_in = 0
+
+* TRIM_IN at its high end code; the top bench runs the low one
+.param trim_in = 31
 
 * supplies ramp up from zero in 2 us; the run starts from all nodes at zero
 * (uic), a real power-up, because the power-down operating point of the
@@ -47,6 +49,15 @@ meas tran i3 avg i(viout) from=73u to=77u
 meas tran i4 avg i(viout) from=89u to=93u
 meas tran i5 avg i(viout) from=105u to=109u
 meas tran i6 avg i(viout) from=151u to=155u
+
+* wake-up and the error at READY against the settled pH 4.01 output, over
+* the differential threshold step from pH 4.01 to 10.01 (149.88 mV)
+meas tran t_ready when v(ready) = 0.6 rise=1
+meas tran iready find i(viout) at=$&t_ready
+let wake = (t_ready - 5u) * 1e6
+let error = (iready - i1) / ((i5 - i1) / 0.14988) * 1000
+echo "wake_us = $&wake"
+echo "error_mv = $&error"
 
 * least-squares slope over the buffers, in a plot of its own so that the
 * table prints without the time axis; each value is bracketed, because

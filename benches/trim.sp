@@ -60,6 +60,7 @@ alter vphn dc = 7
 * ----------------------------------------------------------------------------
 * Every code from -32 to +31, each ramped in from T = 0
 * ----------------------------------------------------------------------------
+set trim_zero = $iout_zero
 set trim_code = 0
 while $trim_code < 64
   source benches/trim_word.ngs

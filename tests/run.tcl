@@ -143,18 +143,14 @@ expect trim_known $text {
     trim_word       -3         0
     trim_fail        0         0
     trim_offset_mv  -0.150754  2e-4
-    carry_step_mv#0  0.251256  2e-4
-    carry_step_mv#1  0.251256  2e-4
-    carry_step_mv#2  0.251256  2e-4
+    carry_step_mv    0.251256  2e-4
 }
 set text [run_bench trim_carry benches/offset.sp tests/cases/readout_trim_carry.sp]
 expect trim_carry $text {
     trim_word       -3         0
     trim_fail        0         0
     trim_offset_mv  -0.025126  2e-4
-    carry_step_mv#0  0.251256  2e-4
-    carry_step_mv#1  0.125628  2e-4
-    carry_step_mv#2  0.251256  2e-4
+    carry_step_mv    0.125628  2e-4
 }
 set text [run_bench trim_high benches/offset.sp tests/cases/readout_trim_high.sp]
 expect trim_high $text {
@@ -286,6 +282,8 @@ expect sweep_line $text {
     ua_per_ph           1.25    1e-4
     repeat_after_pd_na  0.4     1e-3
     wake_again_us       37.005  0.01
+    wake_us             35.005  0.01
+    error_mv            0.14988 2e-3
 }
 
 # power-down entered from READY: the windows after the entry and the last
