@@ -65,18 +65,23 @@ offset bench runs with the trim at T = 0: on 4 mismatch samples at tt its offset
 sens_us 50.50 to 50.73 (schematic, run `build/signoff/trim_offset`), against 0.996 mV on 100 samples
 before the trim (run `build/signoff/trim_base`).
 
-## 4. The trim bench does not run yet
+## 4. Stepping the code at DC
 
-`benches/trim.sp` could not step the code in the readout fixture. Three ways were tried at tt:
+Every ngspice analysis starts afresh from the seeding nodesets, which hold the state at T = 0, so an
+operating point after a change of the word has no good starting point. The attempts, at tt on the
+schematic, are in the following table.
 
 | Attempt | Result |
 |---|---|
 | alter a bit source, then op (Newton from the seeding nodesets) | fails at every code other than 0, even at T = 1; gmin and source stepping fail as well (run `build/signoff/trim_tt1`) |
 | the same with itl1 = 2000 and 100 gmin steps | fails |
-| dc sweep of one code source driving all six bits | fails at its first point, code 0, because a dc sweep starts without the nodesets |
+| dc sweep of one code source driving all six bits at once | fails where the bits jump |
 | op with the pseudo-transient fallback (100 us) | finishes, but IOUT is -1 mA: the fallback starts from zero and does not reach the powered-up state |
+| dc ramp of one bit from 0 to VDDS through its level shifter, steps of 0.1 | fails at 0.6 V, where the shifter's ratioed stage switches within millivolts (scratch deck expC) |
+| dc ramp of the trim lines themselves, at the enable level, steps of 0.1 (itl2 = 500) | fails after the first step, where a trim switch crosses its threshold (expH) |
+| the same in steps of 0.02 | converges: T = +1 gives +12.66 nA (0.250 mV), T = -32 gives -405 nA (-8.00 mV), 5.2 s a ramp (expF, expG, expK) |
 
-The trim_dac and a level shifter alone both converge from the nodesets of the other state, so the
-failure lies in the whole readout's operating point. The search of the sequencer will meet the same
-problem, since it also alters the bits and runs op. A re-seeding power-up for each code converges but
-costs about a minute a code.
+The DC fixture (`benches/readout.sp`) therefore drives the trim lines from the bit levels at the
+level of the follower enable, the output level of the macro's own shifters, and every code is reached
+by a ramp of 51 points from T = 0 (`benches/trim_word.ngs`). The level shifters of the word
+(`spice/trim_shift.sp`) are simulated in the whole-circuit benches.
