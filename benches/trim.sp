@@ -15,6 +15,9 @@ Vphn    phn  0 7
 Vpho    pho  0 7
 Vvg     vg   0 1.5
 Viout   iout vg 0
+Xro     vdda vdds 0 ref phn pho iout vn vo ns os nd od vn2 vn2c t0 t1 t2 t3 t4 t5
++       readout
+Xref    ref reftrim
 
 * trim word, two's complement, each bit a level from 0 to 1: it ramps with
 * vtramp from 0 to the value of its vte source (benches/trim_word.ngs)
@@ -31,10 +34,6 @@ Bt2     t2 0 V = V(te2) * V(tramp)
 Bt3     t3 0 V = V(te3) * V(tramp)
 Bt4     t4 0 V = V(te4) * V(tramp)
 Bt5     t5 0 V = V(te5) * V(tramp)
-
-Xro     vdda vdds 0 ref phn pho iout vn vo ns os nd od vn2 vn2c
-+       t0 t1 t2 t3 t4 t5 readout
-Xref    ref reftrim
 
 .control
 source benches/equilibrium.ngs
