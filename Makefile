@@ -48,7 +48,7 @@ build/flow/seq.spice: rtl/seq.sv $(wildcard flow/*) scripts/routed_seq.tcl scrip
 # ----------------------------------------------------------------------------
 # Core schematic for LVS, one file with its leaf cells
 # ----------------------------------------------------------------------------
-CORE_LEAVES := vds_source sink_is2 follower_amp follower_buf
+CORE_LEAVES := vds_source sink_is2 trim_dac follower_amp follower_buf
 netlists: build/core/core.spice
 
 build/core/core.spice: $(CORE_LEAVES:%=build/xschem/%.spice) spice/channel.sp spice/core.sp
