@@ -12,7 +12,8 @@
 # pattern. In a stack of two the fingers take turns between the two gates
 # around an inner node, so each gate has half the piece's W. The output
 # PMOS (8/4 um, m=24 and m=10 in the schematic) is drawn as units of 8 um
-# fingers.
+# fingers. A trim unit is a stack of four fingers, one gate each, with
+# inner nodes that stay in the diffusion.
 #                      generator  W (um)  L (um)  ng  count  pieces  stack
 set size(is1)          {pmos      18      7.2     2   4      1       1}   ;# vds_source XM1 to XM4
 set size(is1_cascode)  {pmos      20      2       2   4      1       1}   ;# vds_source XM5 to XM8
@@ -36,6 +37,14 @@ set size(zero2)        {rppd      2       20      1   1      1       1}   ;# A2 
 set size(zero1)        {rppd      2       60      1   1      1       1}   ;# A1 XRZ
 set size(miller2)      {cmim      70      70      1   5      1       1}   ;# A2 XCC
 set size(miller1)      {cmim      70      70      1   1      1       1}   ;# A1 XCC
+set size(trim_unit)    {nmos      3.84    10      4   64     1       4}   ;# trim_dac XMU0A to XMU63D
+set size(trim_switch)  {nmos      1       1       1   64     1       1}   ;# XMS0 to XMS63
+set size(trim_sum)     {nmos      20      3       4   1      1       1}   ;# XMSC
+set size(trim_split)   {pmos      4       10      2   30     1       2}   ;# XMPM1 to XMPN2
+set size(trim_pcascode) {pmos     2       2       1   30     1       1}   ;# XMPCM, XMPCA, XMPCN
+set size(trim_diode)   {nmos      19      10      2   2      1       2}   ;# XMND1, XMND2
+set size(trim_sink)    {nmos      18.86   10      2   2      1       2}   ;# XMNO1, XMNO2
+set size(trim_ncascode) {nmos     8       3       2   4      1       1}   ;# XMNCD, XMNCO
 
 # ----------------------------------------------------------------------------
 # Drawing rules (um)
@@ -58,11 +67,16 @@ array set port {
     nit,IB2 IBF1    nit,IB1 IBF2
     oxi,D   OXI_D   oxi,FB  OXI_FB  oxi,S  OXI_S  oxi,OUT VO  oxi,OUTFB VO_FB
     oxi,IB2 IBF3    oxi,IB1 IBF4
+    nit,B0  U0      nit,B1  U1      nit,B2 U2     nit,B3  U3      nit,B4 U4
+    nit,B5  U5
+    oxi,B0  UB0     oxi,B1  UB1     oxi,B2 UB2    oxi,B3  UB3     oxi,B4 UB4
+    oxi,B5  UB5
 }
 set globals {VSS VDDA EN ENB VP1 VP1C VN2 VN2C PULLUP_GATE}
 set channel_spines {
     A S D FB OUT OUTFB IB2 IB1
     a2_PB a2_TAIL a2_NM a2_N1 a2_NZ a1_PB a1_TAIL a1_NM a1_N1 a1_NZ
+    SUM PG PGC NG B0 B1 B2 B3 B4 B5
 }
 
 proc net {channel name} {
@@ -79,6 +93,13 @@ proc amp_net {channel amp name} {
     } $amp]
     if {[dict exists $pins $name]} { return [net $channel [dict get $pins $name]] }
     net $channel a${amp}_$name
+}
+
+# the sixth trim bit is held off in the nitride channel and on with EN in
+# the oxide one
+proc trim_bit {channel bit} {
+    if {$bit == 6} { return [expr {$channel eq "nit" ? "VSS" : "EN"}] }
+    net $channel B$bit
 }
 
 proc tied {rail} { list D $rail G $rail S $rail B $rail P $rail M $rail I $rail }
@@ -167,6 +188,7 @@ proc snap {value} { format %.3f [expr {round($value * 200) / 200.0}] }
 # and upper resistor ends rise to tracks over it.
 set rows {}
 set pins {}
+set patches {}
 
 # centre: units centred on the axis; sides: the nitride channel's units
 # from the axis outwards, drawn again in mirror image for the oxide
@@ -195,6 +217,22 @@ proc add_row {centre {sides no_sides}} {
 
 proc no_sides {channel} { return {} }
 
+# units side by side at their own widths, centred on the axis
+proc add_packed {units} {
+    set total [expr {-$::gap}]
+    foreach item $units { set total [expr {$total + [width [lindex $item 0]] + $::gap}] }
+    set x [expr {-$total / 2}]
+    set placed {}
+    foreach item $units {
+        set half [expr {[width [lindex $item 0]] / 2}]
+        lappend placed [list {*}$item [snap [expr {$x + $half}]]]
+        set x [expr {$x + 2 * $half + $::gap}]
+    }
+    set row [llength $::rows]
+    lappend ::rows $placed
+    foreach item $placed { unit_pins $row {*}$item }
+}
+
 # pins of a placed unit, y from its row's base line
 proc unit_pins {row name nets x} {
     set base [expr {-[lindex [dict get $::unit($name) outline] 1]}]
@@ -204,11 +242,16 @@ proc unit_pins {row name nets x} {
         return
     }
     set bottom [expr {$base + [dict get $::unit($name) column_bottom]}]
-    set terminals [expr {[lindex $::size($name) 6] == 2 ? {D I S I} : {D S}}]
+    set terminals [dict get {1 {D S} 2 {D I S I} 4 {D - - - S}} [lindex $::size($name) 6]]
     set k 0
     foreach column [dict get $::unit($name) columns] {
         set terminal [lindex $terminals [expr {$k % [llength $terminals]}]]
-        pin $row down [dict get $nets $terminal] [expr {$x + $column}] $bottom column
+        if {$terminal eq "-" && [dict exists $nets I]} { set terminal I }
+        if {$terminal ne "-"} {
+            pin $row down [dict get $nets $terminal] [expr {$x + $column}] $bottom column
+        } else {
+            lappend ::patches [list $row [snap [expr {$x + $column}]] $bottom]
+        }
         incr k
     }
     lassign [dict get $::unit($name) gate] gate_x gate_y
@@ -374,6 +417,107 @@ proc pmos_units {amp channel} {
 }
 
 # ----------------------------------------------------------------------------
+# Nets of the trim
+# ----------------------------------------------------------------------------
+# The trim array has 32 rows of 4 units. One quarter (rows 0 to 15,
+# columns 0 and 1) is the nitride channel's, and the rest follows from it:
+# mirrored across the columns it is the oxide channel's, and turned half
+# round the centre it is the same channel's again. Every bit of either
+# channel then has its centroid at the array's centre. Within the quarter
+# the bits follow a ruler sequence on a checkerboard (bit 5 on every other
+# cell, bit 4 on every other cell left, and so on). The single units of
+# bits 0 and 6 take the quarter's cell next to the centre, bit 0 in the
+# lower half and bit 6 in the upper.
+set trim_rows    32
+set trim_columns 4
+
+proc trim_quarter_bit {row column} {
+    set index [expr {2 * $row + ($column ^ (($row + 1) % 2))}]
+    if {$index == 31} { return 0 }
+    set count [expr {$index + 1}]
+    set bit 5
+    while {$count % 2 == 0} {
+        set count [expr {$count / 2}]
+        incr bit -1
+    }
+    return $bit
+}
+
+# a trim row: a stack and its switch in each column, dummies at the ends
+proc trim_units {row} {
+    set last_row    [expr {$::trim_rows - 1}]
+    set last_column [expr {$::trim_columns - 1}]
+    set lower [expr {$row <= $last_row / 2}]
+    set units [list [list trim_unit [tied VSS]]]
+    for {set column 0} {$column <= $last_column} {incr column} {
+        set left [expr {$column <= $last_column / 2}]
+        set channel [expr {$lower == $left ? "nit" : "oxi"}]
+        set bit [trim_quarter_bit [expr {$lower ? $row : $last_row - $row}] \
+                                  [expr {$left ? $column : $last_column - $column}]]
+        if {$bit == 0 && !$lower} { set bit 6 }
+        set source [net $channel T${row}_$column]
+        lappend units \
+            [list trim_unit   [list D [net $channel SUM] G VN2 S $source B VSS]] \
+            [list trim_switch [list D $source G [trim_bit $channel $bit] S VSS B VSS]]
+    }
+    lappend units [list trim_unit [tied VSS]]
+}
+
+# PMOS splitter, one finger of each level per unit: M the master (PG),
+# A the leg into node A, N the leg into the NMOS diode, 15 : 4 : 11
+set trim_split {MNMNM AMNMA NMNMN NMMMN AMNMA MNMNM}
+
+proc trim_leg {channel letter} {
+    lmap name [dict get {M {PG PMMID PGC} A {PXA PAMID A} N {PXN PNMID NG}} $letter] {
+        net $channel $name
+    }
+}
+
+proc trim_split_units {pattern channel} {
+    lmap letter [split $pattern ""] {
+        lassign [trim_leg $channel $letter] drain inner -
+        list trim_split [list D $drain I $inner S VDDA G [net $channel PG] B VDDA]
+    }
+}
+
+# the cascodes in the same order, two rows, the pull-ups after the second
+proc trim_cascode_units {half channel} {
+    set patterns [lrange $::trim_split [expr {3 * $half}] [expr {3 * $half + 2}]]
+    set units [lmap letter [split [join $patterns ""] ""] {
+        lassign [trim_leg $channel $letter] source - drain
+        list trim_pcascode [list D $drain G [net $channel PGC] S $source B VDDA]
+    }]
+    if {$half} {
+        foreach drain {PG PGC} {
+            lappend units [list pullup [list D [net $channel $drain] G PULLUP_GATE S VDDA B VDDA]]
+        }
+    }
+    return $units
+}
+
+# NMOS diode (D) and sink into S (O), each of two units
+proc trim_mirror_units {channel} {
+    lmap letter {D O O D} {
+        if {$letter eq "D"} {
+            list trim_diode [list D [net $channel XND] I [net $channel NDMID] S VSS G [net $channel NG] B VSS]
+        } else {
+            list trim_sink  [list D [net $channel XNO] I [net $channel NOMID] S VSS G [net $channel NG] B VSS]
+        }
+    }
+}
+
+proc trim_ncascode_units {channel} {
+    set units [lmap letter {D O O D} {
+        if {$letter eq "D"} {
+            list trim_ncascode [list D [net $channel NG] G VN2C S [net $channel XND] B VSS]
+        } else {
+            list trim_ncascode [list D [net $channel S] G VN2C S [net $channel XNO] B VSS]
+        }
+    }]
+    lappend units [list trim_sum [list D [net $channel PGC] G VN2C S [net $channel SUM] B VSS]]
+}
+
+# ----------------------------------------------------------------------------
 # Floorplan, bottom to top
 # ----------------------------------------------------------------------------
 # Magic would load a unit left by an earlier run and draw over it.
@@ -414,6 +558,12 @@ add_row {} nmos_units
 add_row {} [list pmos_units 2]
 add_row {} [list pmos_units 1]
 
+add_row {} trim_mirror_units
+add_row {} trim_ncascode_units
+foreach pattern $trim_split { add_row {} [list trim_split_units $pattern] }
+foreach half {0 1} { add_row {} [list trim_cascode_units $half] }
+for {set row 0} {$row < $trim_rows} {incr row} { add_packed [trim_units $row] }
+
 # ----------------------------------------------------------------------------
 # Spines
 # ----------------------------------------------------------------------------
@@ -438,17 +588,42 @@ foreach name [concat $globals $channel_spines] {
 }
 set outer [expr {$edge + $k * $spine_step}]
 
-set zones [dict create]
-set first [dict create]
+set zones   [dict create]
+set pin_xs  [dict create]
+set pin_rows [dict create]
 foreach item $pins {
     lassign $item row zone net x
-    dict lappend zones $net $row$zone
-    if {![dict exists $first $net]} { dict set first $net $x }
+    dict lappend zones    $net $row$zone
+    dict lappend pin_xs   $net $x
+    dict lappend pin_rows $net $row
 }
+
+# A local spine takes the first pin of its net that keeps 1 um from every
+# local spine placed before it over the same rows. Two arrays whose first
+# units line up would otherwise share one x.
+set taken {}
 dict for {net where} $zones {
-    if {![dict exists $spines $net] && [llength [lsort -unique $where]] > 1} {
-        dict set spines $net [list [dict get $first $net]]
+    if {[dict exists $spines $net] || [llength [lsort -unique $where]] < 2} { continue }
+    set low  [tcl::mathfunc::min {*}[dict get $pin_rows $net]]
+    set high [tcl::mathfunc::max {*}[dict get $pin_rows $net]]
+    set chosen ""
+    foreach x [dict get $pin_xs $net] {
+        set free 1
+        foreach other $taken {
+            lassign $other other_x other_low other_high
+            if {abs($x - $other_x) < 1.0 && $low <= $other_high && $other_low <= $high} {
+                set free 0
+                break
+            }
+        }
+        if {$free} {
+            set chosen $x
+            break
+        }
     }
+    if {$chosen eq ""} { error "no free x for the spine of $net" }
+    dict set spines $net [list $chosen]
+    lappend taken [list $chosen $low $high]
 }
 
 # ----------------------------------------------------------------------------
@@ -552,6 +727,14 @@ foreach item $pins {
     }
     rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $to
     via 2 $x $to
+}
+
+# An inner node of a stack keeps its via stack alone, which is below the
+# Metal2 minimum area (M2.d) without a patch.
+foreach item $patches {
+    lassign $item row x y
+    set y [expr {$base_of($row) + $y}]
+    rect m2 [expr {$x - 0.1}] [expr {$y + 0.2}] [expr {$x + 0.1}] [expr {$y - 0.6}]
 }
 
 # tracks and their vias to the spines
