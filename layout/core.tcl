@@ -419,42 +419,44 @@ proc pmos_units {amp channel} {
 # ----------------------------------------------------------------------------
 # Nets of the trim
 # ----------------------------------------------------------------------------
-# The trim array has 32 rows of 4 units. One quarter (rows 0 to 15,
-# columns 0 and 1) is the nitride channel's, and the rest follows from it:
-# mirrored across the columns it is the oxide channel's, and turned half
-# round the centre it is the same channel's again. Every bit of either
-# channel then has its centroid at the array's centre. Within the quarter
-# the bits follow a ruler sequence on a checkerboard (bit 5 on every other
-# cell, bit 4 on every other cell left, and so on). The single units of
-# bits 0 and 6 take the quarter's cell next to the centre, bit 0 in the
-# lower half and bit 6 in the upper.
+# The trim array has 32 rows of 4 units, the channels on a checkerboard.
+# Each channel's cells pair up by a half turn about the array's centre,
+# and the oxide channel's cells mirror the nitride ones across the columns,
+# so each bit of either channel, given whole pairs, has its centroid at the
+# centre. The nitride pairs, counted along the rows of the lower half, take
+# their bits in a ruler sequence (bit 5 on every other pair, bit 4 on every
+# other one left, and so on). The single units of bits 0 and 6 share the
+# pair next to the centre, bit 0 in the lower half.
 set trim_rows    32
 set trim_columns 4
 
-proc trim_quarter_bit {row column} {
-    set index [expr {2 * $row + ($column ^ (($row + 1) % 2))}]
-    if {$index == 31} { return 0 }
-    set count [expr {$index + 1}]
+proc trim_cell {row column} {
+    set last_row    [expr {$::trim_rows - 1}]
+    set last_column [expr {$::trim_columns - 1}]
+    set channel [expr {($row + $column) % 2 ? "oxi" : "nit"}]
+    if {$channel eq "oxi"} { set column [expr {$last_column - $column}] }
+    set upper [expr {$row > $last_row / 2}]
+    if {$upper} {
+        set row    [expr {$last_row - $row}]
+        set column [expr {$last_column - $column}]
+    }
+    set index [expr {2 * $row + $column / 2}]
+    set last  [expr {$::trim_rows * $::trim_columns / 4 - 1}]
+    if {$index == $last - 1} { return [list $channel [expr {$upper ? 6 : 0}]] }
+    set count [expr {$index == $last ? $last : $index + 1}]
     set bit 5
     while {$count % 2 == 0} {
         set count [expr {$count / 2}]
         incr bit -1
     }
-    return $bit
+    list $channel $bit
 }
 
 # a trim row: a stack and its switch in each column, dummies at the ends
 proc trim_units {row} {
-    set last_row    [expr {$::trim_rows - 1}]
-    set last_column [expr {$::trim_columns - 1}]
-    set lower [expr {$row <= $last_row / 2}]
     set units [list [list trim_unit [tied VSS]]]
-    for {set column 0} {$column <= $last_column} {incr column} {
-        set left [expr {$column <= $last_column / 2}]
-        set channel [expr {$lower == $left ? "nit" : "oxi"}]
-        set bit [trim_quarter_bit [expr {$lower ? $row : $last_row - $row}] \
-                                  [expr {$left ? $column : $last_column - $column}]]
-        if {$bit == 0 && !$lower} { set bit 6 }
+    for {set column 0} {$column < $::trim_columns} {incr column} {
+        lassign [trim_cell $row $column] channel bit
         set source [net $channel T${row}_$column]
         lappend units \
             [list trim_unit   [list D [net $channel SUM] G VN2 S $source B VSS]] \
