@@ -72,7 +72,9 @@ their cascodes likewise.
 
 ## 4 Results
 The run below is `signoff run signoff/core.toml` on the extracted layout
-(commit 327bbd5), kept as `build/signoff/layout_core_run1`.
+(commit 327bbd5), kept as `build/signoff/layout_core_run1`. The planted
+fault was run again after its context moved (`--only faults`, kept as
+`build/signoff/layout_core_faults`), and `make rules` on the same GDS.
 
 | Check | Result |
 |---|---|
@@ -89,14 +91,31 @@ The core grew from 517.2 x 834.2 um to 541.2 x 1392.4 um (0.431 to
 cascode and mirror rows ten more, and the ten new spines on each side
 give the 24 um of width. The extracted core holds 1702 NMOS and 476 PMOS
 instances (1054 MOS before), of which 256 are the shorted trim dummies.
+The benches that simulate the extracted core may be expected to slow
+down in proportion.
 
 ## 5 Stability with the trim pins
 The follower bench `benches/follower.sp` still instantiates the core with
 23 ports, so ngspice stops on the extracted core's 35 ports and
 core_stability gives no value until the bench passes the trim bits. The
-margins were taken from a copy of the project in which that bench passes
-the bits through level shifters at T = 0 (`signoff run signoff/core.toml
---only spec`).
+margins below were taken from a copy of the project in which that bench
+passes the bits through level shifters at T = 0, with `signoff run
+signoff/core.toml --only spec` on the extracted layout of commit 327bbd5.
+The loops are listed in the bench's order.
+
+| Corner | a2n | a1n | a2o | a1o |
+|---|---|---|---|---|
+| tt_3v3_27C | 74.07 | 72.26 | 74.18 | 72.65 |
+| ss_3v0_85C | 79.51 | 74.36 | 79.61 | 74.75 |
+| ff_3v6_m20C | 68.23 | 69.85 | 68.35 | 70.25 |
+| ss_3v0_m20C | no operating point | | | |
+
+The worst margin, 68.2 deg, is within 0.4 deg of the core before the trim
+(68.6 deg at worst) and above the 45 deg row. At ss_3v0_m20C the seeded
+operating point failed (gmin and source stepping) after the 10 us
+power-up. The same deck with the core as its schematic failed in the same
+way ("Too many iterations without convergence"), so the failure comes with
+the trim circuit at that corner and not with the layout.
 
 ## 6 Attempts
 The first build failed DRC and LVS. The inner columns of each stack kept
