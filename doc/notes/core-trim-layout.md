@@ -110,8 +110,8 @@ The loops are listed in the bench's order.
 | ff_3v6_m20C | 68.23 | 69.85 | 68.35 | 70.25 |
 | ss_3v0_m20C | no operating point | | | |
 
-The worst margin, 68.2 deg, is within 0.4 deg of the core before the trim
-(68.6 deg at worst) and above the 45 deg row. At ss_3v0_m20C the seeded
+The worst margin, 68.2 deg, is that of the core before the trim (68.1 deg
+at worst in `core-model-range.md`) and well above the 45 deg row. At ss_3v0_m20C the seeded
 operating point failed (gmin and source stepping) after the 10 us
 power-up. The same deck with the core as its schematic failed in the same
 way ("Too many iterations without convergence"), so the failure comes with
