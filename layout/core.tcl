@@ -6,45 +6,45 @@
 # Unit sizes
 # ----------------------------------------------------------------------------
 # W is a drawn piece's total width over its ng fingers, each finger 10 um
-# at most, the kit's fitted range. The count is per channel for Is1, Is2
-# and Rset, per input side for the pairs and per amplifier for the rest; a
-# unit of several pieces draws them in parallel, one row each, in the same
-# pattern. In a stack of two the fingers take turns between the two gates
-# around an inner node, so each gate has half the piece's W. The output
-# PMOS (8/4 um, m=24 and m=10 in the schematic) is drawn as units of 8 um
-# fingers. A trim unit is a stack of four fingers, one gate each, with
-# inner nodes that stay in the diffusion.
-#                      generator  W (um)  L (um)  ng  count  pieces  stack
-set size(is1)          {pmos      18      7.2     2   4      1       1}   ;# vds_source XM1 to XM4
-set size(is1_cascode)  {pmos      20      2       2   4      1       1}   ;# vds_source XM5 to XM8
-set size(rset)         {rppd      4       76.6    1   4      1       1}   ;# vds_source XR1 to XR4
-set size(is2)          {nmos      37.5    9.5     4   4      6       2}   ;# sink_is2 XM1A to XM4B
-set size(is2_cascode)  {nmos      50      3       8   4      2       1}   ;# sink_is2 XM5 to XM8
-set size(pair2)        {pmos      16.25   10      2   4      2       1}   ;# A2 XMP1A to XMP2D
-set size(pair1)        {pmos      16.25   10      2   4      2       1}   ;# A1 XMP1A to XMP2D
-set size(mirror)       {nmos      22.5    10      3   2      2       1}   ;# XMN3A1 to XMN4B2
-set size(out2)         {nmos      200     2       25  1      1       1}   ;# A2 XMN6
-set size(out1)         {nmos      118     2       16  1      1       1}   ;# A1 XMN6
-set size(load2)        {pmos      96      4       12  2      1       1}   ;# A2 XMPO
-set size(load1)        {pmos      80      4       10  1      1       1}   ;# A1 XMPO
-set size(bias)         {pmos      8       4       1   1      1       1}   ;# XMPB
-set size(pullup)       {pmos      1       1       1   1      1       1}   ;# XMUP1
-set size(tail)         {pmos      8       4       1   2      1       1}   ;# XMPT1, XMPT2
-set size(switch)       {nmos      2       1       1   1      1       1}   ;# XMSW
-set size(clamp_n1)     {nmos      2       1       1   1      1       1}   ;# XMC1
-set size(clamp_out)    {nmos      4       1       1   1      1       1}   ;# XMC2
-set size(zero2)        {rppd      2       20      1   1      1       1}   ;# A2 XRZ
-set size(zero1)        {rppd      2       60      1   1      1       1}   ;# A1 XRZ
-set size(miller2)      {cmim      70      70      1   5      1       1}   ;# A2 XCC
-set size(miller1)      {cmim      70      70      1   1      1       1}   ;# A1 XCC
-set size(trim_unit)    {nmos      3.84    10      4   64     1       4}   ;# trim_dac XMU0A to XMU63D
-set size(trim_switch)  {nmos      1       1       1   64     1       1}   ;# XMS0 to XMS63
-set size(trim_sum)     {nmos      20      3       4   1      1       1}   ;# XMSC
-set size(trim_split)   {pmos      4       10      2   30     1       2}   ;# XMPM1 to XMPN2
-set size(trim_pcascode) {pmos     2       2       1   30     1       1}   ;# XMPCM, XMPCA, XMPCN
-set size(trim_diode)   {nmos      19      10      2   2      1       2}   ;# XMND1, XMND2
-set size(trim_sink)    {nmos      18.86   10      2   2      1       2}   ;# XMNO1, XMNO2
-set size(trim_ncascode) {nmos     8       3       2   4      1       1}   ;# XMNCD, XMNCO
+# at most, the kit's fitted range. The count is per channel for Is1, Is2,
+# Rset and the trim, per input side for the pairs and per amplifier for the
+# rest; a unit of several pieces draws them in parallel, one row each, in
+# the same pattern. In a stack of two the fingers take turns between the
+# two gates around an inner node, so each gate has half the piece's W. The
+# output PMOS (8/4 um, m=24 and m=10 in the schematic) is drawn as units
+# of 8 um fingers. A trim unit is a stack of four fingers, one gate each,
+# with inner nodes that stay in the diffusion.
+#                        generator  W (um)  L (um)  ng  count  pieces  stack
+set size(is1)           {pmos      18      7.2     2   4      1       1}   ;# vds_source XM1 to XM4
+set size(is1_cascode)   {pmos      20      2       2   4      1       1}   ;# vds_source XM5 to XM8
+set size(rset)          {rppd      4       76.6    1   4      1       1}   ;# vds_source XR1 to XR4
+set size(is2)           {nmos      37.5    9.5     4   4      6       2}   ;# sink_is2 XM1A to XM4B
+set size(is2_cascode)   {nmos      50      3       8   4      2       1}   ;# sink_is2 XM5 to XM8
+set size(pair2)         {pmos      16.25   10      2   4      2       1}   ;# A2 XMP1A to XMP2D
+set size(pair1)         {pmos      16.25   10      2   4      2       1}   ;# A1 XMP1A to XMP2D
+set size(mirror)        {nmos      22.5    10      3   2      2       1}   ;# XMN3A1 to XMN4B2
+set size(out2)          {nmos      200     2       25  1      1       1}   ;# A2 XMN6
+set size(out1)          {nmos      118     2       16  1      1       1}   ;# A1 XMN6
+set size(load2)         {pmos      96      4       12  2      1       1}   ;# A2 XMPO
+set size(load1)         {pmos      80      4       10  1      1       1}   ;# A1 XMPO
+set size(bias)          {pmos      8       4       1   1      1       1}   ;# XMPB
+set size(pullup)        {pmos      1       1       1   1      1       1}   ;# XMUP1
+set size(tail)          {pmos      8       4       1   2      1       1}   ;# XMPT1, XMPT2
+set size(switch)        {nmos      2       1       1   1      1       1}   ;# XMSW
+set size(clamp_n1)      {nmos      2       1       1   1      1       1}   ;# XMC1
+set size(clamp_out)     {nmos      4       1       1   1      1       1}   ;# XMC2
+set size(zero2)         {rppd      2       20      1   1      1       1}   ;# A2 XRZ
+set size(zero1)         {rppd      2       60      1   1      1       1}   ;# A1 XRZ
+set size(miller2)       {cmim      70      70      1   5      1       1}   ;# A2 XCC
+set size(miller1)       {cmim      70      70      1   1      1       1}   ;# A1 XCC
+set size(trim_unit)     {nmos      3.84    10      4   64     1       4}   ;# trim_dac XMU0A to XMU63D
+set size(trim_switch)   {nmos      1       1       1   64     1       1}   ;# XMS0 to XMS63
+set size(trim_sum)      {nmos      20      3       4   1      1       1}   ;# XMSC
+set size(trim_split)    {pmos      4       10      2   30     1       2}   ;# XMPM1 to XMPN2
+set size(trim_pcascode) {pmos      2       2       1   30     1       1}   ;# XMPCM, XMPCA, XMPCN
+set size(trim_diode)    {nmos      19      10      2   2      1       2}   ;# XMND1, XMND2
+set size(trim_sink)     {nmos      18.86   10      2   2      1       2}   ;# XMNO1, XMNO2
+set size(trim_ncascode) {nmos      8       3       2   4      1       1}   ;# XMNCD, XMNCO
 
 # ----------------------------------------------------------------------------
 # Drawing rules (um)
