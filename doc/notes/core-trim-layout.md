@@ -72,9 +72,9 @@ their cascodes likewise.
 
 ## 4 Results
 The run below is `signoff run signoff/core.toml` on the extracted layout
-(commit 327bbd5), kept as `build/signoff/layout_core_run1`. The planted
-fault was run again after its context moved (`--only faults`, kept as
-`build/signoff/layout_core_faults`), and `make rules` on the same GDS.
+of commit c185fee, kept as `build/signoff/layout_core_final` (the first
+full run, on commit 327bbd5 with the same geometry, is
+`build/signoff/layout_core_run1`). `make rules` ran on the same GDS.
 
 | Check | Result |
 |---|---|
@@ -115,7 +115,11 @@ at worst in `core-model-range.md`) and well above the 45 deg row. At ss_3v0_m20C
 operating point failed (gmin and source stepping) after the 10 us
 power-up. The same deck with the core as its schematic failed in the same
 way ("Too many iterations without convergence"), so the failure comes with
-the trim circuit at that corner and not with the layout.
+the trim circuit at that corner and not with the layout. With the
+power-up of `benches/equilibrium.ngs` lengthened to 40 us in the scratch
+copy, the schematic deck converged at ss_3v0_m20C and gave 70.8 and
+75.7 deg (A2 and A1 loops, both channels alike), so the trim's nodes had
+not settled within 10 us there.
 
 ## 6 Attempts
 The first build failed DRC and LVS. The inner columns of each stack kept
