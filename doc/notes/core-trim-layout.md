@@ -100,7 +100,8 @@ The follower bench `benches/follower.sp` still instantiates the core with
 core_stability gives no value until the bench passes the trim bits. The
 margins below were taken from a copy of the project in which that bench
 passes the bits through level shifters at T = 0, with `signoff run
-signoff/core.toml --only spec` on the extracted layout of commit 327bbd5.
+signoff/core.toml --only spec` on the extracted layout of commit 327bbd5
+(kept as `build/signoff/layout_core_stability`).
 The loops are listed in the bench's order.
 
 | Corner | a2n | a1n | a2o | a1o |
@@ -108,18 +109,24 @@ The loops are listed in the bench's order.
 | tt_3v3_27C | 74.07 | 72.26 | 74.18 | 72.65 |
 | ss_3v0_85C | 79.51 | 74.36 | 79.61 | 74.75 |
 | ff_3v6_m20C | 68.23 | 69.85 | 68.35 | 70.25 |
-| ss_3v0_m20C | no operating point | | | |
+| ss_3v0_m20C, 40 us power-up | 69.79 | 73.73 | 69.90 | 74.11 |
 
-The worst margin, 68.2 deg, is that of the core before the trim (68.1 deg
-at worst in `core-model-range.md`) and well above the 45 deg row. At ss_3v0_m20C the seeded
-operating point failed (gmin and source stepping) after the 10 us
-power-up. The same deck with the core as its schematic failed in the same
-way ("Too many iterations without convergence"), so the failure comes with
-the trim circuit at that corner and not with the layout. With the
-power-up of `benches/equilibrium.ngs` lengthened to 40 us in the scratch
-copy, the schematic deck converged at ss_3v0_m20C and gave 70.8 and
-75.7 deg (A2 and A1 loops, both channels alike), so the trim's nodes had
-not settled within 10 us there.
+The worst margin, 68.2 deg, is that of the core before the trim (68.1
+deg at worst in `core-model-range.md`) and well above the 45 deg row.
+
+At ss_3v0_m20C the seeded operating point failed (gmin and source
+stepping) after the bench's 10 us power-up. The same deck with the core
+as its schematic failed in the same way ("Too many iterations without
+convergence"), so the failure comes with the trim circuit at that corner
+and not with the layout. With the power-up of `benches/equilibrium.ngs`
+lengthened to 40 us in the scratch copy, both converged: the schematic
+core gave 70.8 and 75.7 deg (A2 and A1 loops, both channels alike), and
+the extracted core the row above (ngspice on the deck and extracted
+netlist of the signoff run, in `build/signoff/layout_m20_extracted`, the
+schematic ones in `build/signoff/layout_m20_schematic` and
+`layout_m20_schematic_10us`). The trim's
+nodes had not settled within 10 us there, so the power-up of the benches
+that carry the trim needs to be longer at that corner.
 
 ## 6 Attempts
 The first build failed DRC and LVS. The inner columns of each stack kept
