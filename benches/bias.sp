@@ -156,6 +156,9 @@ end
 * ----------------------------------------------------------------------------
 * Newton equilibrium of the same deck
 * ----------------------------------------------------------------------------
+* The trim's switched-off units settle slowly at ss_3v0_m20C, where a
+* 10 us power-up leaves Newton without an operating point.
+set equilibrium_stop = 40u
 source benches/equilibrium.ngs
 op
 

@@ -56,6 +56,9 @@ Xso     od os ref ph   isfet_oxi
 Xref    ref reftrim
 
 .control
+* The trim's switched-off units settle slowly at ss_3v0_m20C, where a
+* 10 us power-up leaves Newton without an operating point.
+set equilibrium_stop = 40u
 source benches/equilibrium.ngs
 
 * pH 7, reference servoed at the run's temperature
