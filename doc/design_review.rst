@@ -14,7 +14,7 @@ who worked concrete cases through it. A second review of the plan and the
 specification added the cases marked R2, a review of the first whole
 circuit, with its netlists read and its benches run again, added the cases
 marked R3, and a review of the drawn core and of the plan beyond the
-specification added the cases marked R4. Each case is listed once with its severity, the fix taken and
+specification, the start-up trim among it, added the cases marked R4. Each case is listed once with its severity, the fix taken and
 the run that covers it.
 
 Unless a row says otherwise, "CI run" means ``signoff run
@@ -339,3 +339,57 @@ that run. A case whose run is not built yet says so.
        KLayout's region engine.
      - Not built yet; ``scripts/rules.tcl`` still runs in CI, clean on the
        new core.
+   * - R4-9
+     - The trim is temperature-independent only if the fractions of Is1
+       and Is2 agree.
+     - breaks a row
+     - One trim current per channel, split 4 : 11 (20 : 55) by cascoded
+       mirrors into node A and out of the source
+       (``doc/notes/trim-dac.md``).
+     - The two fractions of one unit agree within 0.02 % (schematic,
+       scratch decks of the trim note). trim_drift in ``drift`` on every
+       sample at tt_3v3_27C, ss_3v0_85C and ff_3v6_m20C, CI run; before
+       CI, -0.021 mV at tt_3v3_27C and -0.024 mV at ff_3v6_m20C
+       (schematic).
+   * - R4-10
+     - Binary legs are not monotonic at the major carry on mismatch
+       samples.
+     - breaks a row
+     - 64 unit cells per channel, each a stack of four 0.96/10 um gates
+       with its own switch, in one common-centroid array with the channels
+       on a checkerboard and the bits in a ruler sequence
+       (``doc/notes/core-trim-layout.md``).
+     - trim_step (every step at every corner, ``trim``) and
+       trim_step_carry (the step into the sign bit on each of the 100
+       offset samples), CI run; before CI, 0.2501 to 0.2502 mV at
+       tt_3v3_27C (schematic) and 0.245 to 0.266 mV at the carry on three
+       samples.
+   * - R4-11
+     - High-side switches for the trim have no safe drive.
+     - breaks a row
+     - The trim units are switched at the low side by NMOS gated from the
+       level shifters' VDDL.
+     - The top and power-down benches include the trim lines in
+       hv_gate_max_v, CI run.
+   * - R4-12
+     - The search checks neither SIGN nor its range.
+     - wrong result stored
+     - A seventh step requires SIGN to differ across the final pair, and
+       SIGN must read alike at the last two edges of every step; CAL_FAIL
+       rises otherwise, with TRIM_IN applied and shown on TRIM_OUT, which
+       are clamped low in power-down (``out_clamp``).
+     - Logic bench, CI run: SIGN stuck at each level, toggling, offsets
+       beyond both ends, PD and bias_ok loss in the search, CAL low with
+       TRIM_IN at both end codes. The planted SIGN polarity fault gives 65
+       failures.
+   * - R4-13
+     - The search must not multiply the CI time.
+     - CI time
+     - The offset and drift benches run the search from each sample's own
+       equilibrium. Newton does not follow a change of the word, so each
+       code is ramped in from T = 0 by a dc sweep of 25 steps, about 2.5 s
+       (``benches/trim_word.ngs``, ``doc/notes/trim-dac.md``).
+     - Not met: the sequencer with its search has 2930 transistors instead
+       of 736 and the extracted core 2178 instead of 1054, so every
+       whole-circuit transient runs about twice as long. CI time is in
+       ``signoff/pending`` (ci_time).
