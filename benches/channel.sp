@@ -24,9 +24,9 @@ Vkn     kn 0 1
 
 .control
 set tcorner = $temp
-* The trim's switched-off units settle slowly at ss_3v0_m20C, where a
-* 10 us power-up leaves Newton without an operating point.
-set equilibrium_stop = 40u
+* The trim's switched-off units settle slowly in the cold, where a 10 us
+* power-up left Newton without an operating point at ss_3v0_m20C.
+set equilibrium_cold_stop = 40u
 source benches/equilibrium.ngs
 
 * knee: output voltage where the replica's current is 1 % below its value at 1 V

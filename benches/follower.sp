@@ -56,9 +56,9 @@ Vvg     vg 0 1.5
 Viout   iout vg 0
 
 .control
-* The trim's switched-off units settle slowly at ss_3v0_m20C, where a
-* 10 us power-up leaves Newton without an operating point.
-set equilibrium_stop = 40u
+* The trim's switched-off units settle slowly in the cold, where a 10 us
+* power-up left Newton without an operating point at ss_3v0_m20C.
+set equilibrium_cold_stop = 40u
 source benches/equilibrium.ngs
 
 op

@@ -56,9 +56,9 @@ Xso     od os ref ph   isfet_oxi
 Xref    ref reftrim
 
 .control
-* The trim's switched-off units settle slowly at ss_3v0_m20C, where a
-* 10 us power-up leaves Newton without an operating point.
-set equilibrium_stop = 40u
+* The trim's switched-off units settle slowly in the cold, where a 10 us
+* power-up left Newton without an operating point at ss_3v0_m20C.
+set equilibrium_cold_stop = 40u
 source benches/equilibrium.ngs
 
 * pH 7, reference servoed at the run's temperature

@@ -38,9 +38,9 @@ Xro     vdda vdds 0 ref phn pho iout vn vo ns os nd od vn2 vn2c t0 t1 t2 t3 t4 t
 Xref    ref reftrim
 
 .control
-* The trim's switched-off units settle slowly at ss_3v0_m20C, where a
-* 10 us power-up leaves Newton without an operating point.
-set equilibrium_stop = 40u
+* The trim's switched-off units settle slowly in the cold, where a 10 us
+* power-up left Newton without an operating point at ss_3v0_m20C.
+set equilibrium_cold_stop = 40u
 source benches/equilibrium.ngs
 
 * T = 0, both sources at 0.8 V
