@@ -142,7 +142,7 @@ C {lab_pin.sym} 350 730 0 1 {name=l75 lab=VPF}
 C {lab_pin.sym} 350 700 0 1 {name=l76 lab=VDDA}
 T {flat diode} 270 750 0 0 0.2 0.2 {}
 T {Is2 master legs} -100 860 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 960 0 0 {name=MP4 l=4u w=4u ng=1 m=11 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 960 0 0 {name=MP4 l=4u w=4u ng=1 m=22 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=l77 lab=VDDA}
 C {lab_pin.sym} -20 960 0 0 {name=l78 lab=VPF}
 C {lab_pin.sym} 20 990 0 1 {name=l79 lab=VN2}
@@ -476,3 +476,20 @@ C {lab_pin.sym} 1300 3570 0 0 {name=l438 lab=PULLUP_GATE}
 C {lab_pin.sym} 1340 3600 0 1 {name=l439 lab=SENSE}
 C {lab_pin.sym} 1340 3570 0 1 {name=l440 lab=VDDA}
 T {SENSE to VDDA in a few us} 1360 3510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 330 3400 0 0 {name=MM1B l=3u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 350 3370 0 1 {name=l9001 lab=VN2}
+C {lab_pin.sym} 310 3400 0 0 {name=l9002 lab=VN2C}
+C {lab_pin.sym} 350 3430 0 1 {name=l9003 lab=M2B}
+C {lab_pin.sym} 350 3400 0 1 {name=l9004 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 3400 0 0 {name=MM2C l=9.5u w=112.5u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 3370 0 1 {name=l9005 lab=M2B}
+C {lab_pin.sym} 640 3400 0 0 {name=l9006 lab=VN2}
+C {lab_pin.sym} 680 3430 0 1 {name=l9007 lab=MAIN_MID2}
+C {lab_pin.sym} 680 3400 0 1 {name=l9008 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 990 3400 0 0 {name=MM2D l=9.5u w=112.5u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1010 3370 0 1 {name=l9009 lab=MAIN_MID2}
+C {lab_pin.sym} 970 3400 0 0 {name=l9010 lab=VN2}
+C {lab_pin.sym} 1010 3430 0 1 {name=l9011 lab=VSS}
+C {lab_pin.sym} 1010 3400 0 1 {name=l9012 lab=VSS}
+T {second Is2 master unit: twice the master current on the same density, so the
+VN2 line, loaded by the trim units' gates, settles twice as fast} 270 3460 0 0 0.2 0.2 {}
