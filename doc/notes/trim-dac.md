@@ -80,8 +80,13 @@ schematic, are in the following table.
 | dc ramp of one bit from 0 to VDDS through its level shifter, steps of 0.1 | fails at 0.6 V, where the shifter's ratioed stage switches within millivolts (scratch deck expC) |
 | dc ramp of the trim lines themselves, at the enable level, steps of 0.1 (itl2 = 500) | fails after the first step, where a trim switch crosses its threshold (expH) |
 | the same in steps of 0.02 | converges: T = +1 gives +12.66 nA (0.250 mV), T = -32 gives -405 nA (-8.00 mV), 5.2 s a ramp (expF, expG, expK) |
+| steps of 0.04 | converges at tt_3v3_27C (expK, and 3 offset samples in `build/signoff/m_off`) |
+| the same at ss_3v0_m20C, extracted core | the sweep's first point fails after the sensitivity's operating point at pH 7.1 (`build/signoff/c_trim`), also with 200 iterations a point (`c_trim2`) and after an operating point at T = 0 (`c_trim3`) |
+| a transient ramp in place of the dc sweep, ss_3v0_m20C | its own operating point fails once a word source has moved (expT1, expT2) |
+| nodesets without the word's sources | the seeding nodesets held the word sources at 0 V with a huge conductance against their new level; left out, see `c_trim4` |
 
 The DC fixture (`benches/readout.sp`) therefore drives the trim lines from the bit levels at the
 level of the follower enable, the output level of the macro's own shifters, and every code is reached
-by a ramp of 51 points from T = 0 (`benches/trim_word.ngs`). The level shifters of the word
+by a ramp of 26 points from an operating point at T = 0 (`benches/trim_word.ngs`), with the word's
+sources left out of the seeding nodesets (`benches/equilibrium.ngs`). The level shifters of the word
 (`spice/trim_shift.sp`) are simulated in the whole-circuit benches.
