@@ -1,4 +1,4 @@
-* sweep: amiph over the five pH buffers with a power-down cycle
+* sweep: amiph over the five pH buffers after a wake-up
 .include spice/amiph.sp
 .include benches/isfet.sp
 .include benches/trim_in.inc
@@ -12,9 +12,12 @@
 Vdda    vdda  0 PWL(0 0 2u {vdd})
 Vddd    vddd  0 PWL(0 0 2u {vddd})
 
-* PD released at 5 us, raised at 110 us for 5 us; the clock runs while
-* READY is low
-Vpd     pd_s  0 PWL(0 0 2u {vddd} 5u {vddd} 5.005u 0 110u 0 110.005u {vddd} 115u {vddd} 115.005u 0)
+* PD released at 5 us; the clock runs while READY is low
+* The sequencer with its trim search made each clocked microsecond about
+* ten times as long to simulate, so the power-down cycle and second
+* wake-up that ended this run were dropped; the power-down bench enters
+* power-down from READY, and make order wakes the macro again.
+Vpd     pd_s  0 PWL(0 0 2u {vddd} 5u {vddd} 5.005u 0)
 Vrst    rst_s 0 PWL(0 0 3u 0 3.005u {vddd})
 Vclk    clk_r 0 PULSE(0 {vddd} 0.5u 5n 5n 495n 1u)
 Bclk    clk_s 0 V = V(clk_r) * (V(ready) < 0.5*{vddd} ? 1 : 0)
@@ -40,7 +43,7 @@ Xdut    vdda vddd 0 nit_d nit_s oxi_d oxi_s iout clk rst pd ready
 * the project's gear settings (doc/notes/seq-transient-nan.md), so the
 * whole-circuit transients integrate with trap and a tighter tolerance.
 .option method=trap reltol=1e-5 trtol=1
-.tran 20n 155u uic
+.tran 20n 109u uic
 .control
 run
 meas tran i1 avg i(viout) from=41u to=45u
@@ -48,7 +51,6 @@ meas tran i2 avg i(viout) from=57u to=61u
 meas tran i3 avg i(viout) from=73u to=77u
 meas tran i4 avg i(viout) from=89u to=93u
 meas tran i5 avg i(viout) from=105u to=109u
-meas tran i6 avg i(viout) from=151u to=155u
 
 * wake-up and the error at READY against the settled pH 4.01 output, over
 * the differential threshold step from pH 4.01 to 10.01 (149.88 mV)
@@ -62,11 +64,6 @@ echo "error_mv = $&error"
 * least-squares slope over the buffers, in a plot of its own so that the
 * table prints without the time axis; each value is bracketed, because
 * compose reads "a -b" as a difference
-let back = (i6 - i5) * 1e9
-meas tran t_ready2 when v(ready) = 0.6 rise=2
-let wake2 = (t_ready2 - 115u) * 1e6
-echo "repeat_after_pd_na = $&back"
-echo "wake_again_us = $&wake2"
 set buffers = "($&i1) ($&i2) ($&i3) ($&i4) ($&i5)"
 setplot new
 compose ph_buf values 4.01 6.86 7.00 9.18 10.01

@@ -280,8 +280,6 @@ foreach {case peak} {a 2.96 b 3.05} {
 set text [run_bench sweep_line benches/sweep.sp tests/cases/amiph_sweep.sp]
 expect sweep_line $text {
     ua_per_ph           1.25    1e-4
-    repeat_after_pd_na  0.4     1e-3
-    wake_again_us       37.005  0.01
     wake_us             35.005  0.01
     error_mv            0.14988 2e-3
 }

@@ -2,8 +2,8 @@
 * amiph_sweep.sp    amiph stand-in with IOUT exactly 1.25 uA/pH
 * ============================================================================
 * IOUT follows 1.25 uA (pH - 7) on the sweep bench's buffer schedule, and
-* returns 0.4 nA higher after the power-down cycle. READY rises at 40 us and
-* again at 152 us, 37 us after the second PD release. IOUT is 7.5 nA above
+* READY rises at 40 us. (The later PWL points, a power-down cycle from an
+* earlier schedule of the bench, fall after its end.) IOUT is 7.5 nA above
 * its pH 4.01 value until 41 us, so the error at READY (40.005 us, 35.005 us
 * after the release) is 7.5 nA over 50.04 uS, 0.14988 mV.
 .subckt amiph VDDA VDDD VSS NIT_D NIT_S OXI_D OXI_S IOUT CLK RST_N PD READY
