@@ -49,26 +49,27 @@ op
 let zero = i(viout)
 set zero = "$&zero"
 
+* T = +1 and T = -1, each ramped in from T = 0, before the sensitivity's
+* operating point at pH 7.1, after which a ramp lost its first point at
+* ss_3v0_m20C
+set trim_zero = $zero
+set trim_code = 33
+source benches/trim_word.ngs
+set iout_up = $trim_iout
+set trim_code = 31
+source benches/trim_word.ngs
+set iout_down = $trim_iout
+
 * sensitivity to the nitride threshold, moved by 5.5 mV
 alter vphn dc = 7.1
 op
 let sens = (i(viout) - $zero) / 5.5m
-set sens = "$&sens"
-alter vphn dc = 7
-
-* T = +1 and T = -1, each ramped in from T = 0
-set trim_zero = $zero
-set trim_code = 33
-source benches/trim_word.ngs
-let up = ($trim_iout - $zero) / $sens * 1000
-set up = "$&up"
-set trim_code = 31
-source benches/trim_word.ngs
-let down = ($zero - $trim_iout) / $sens * 1000
+let up = ($iout_up - $zero) / sens * 1000
+let down = ($zero - $iout_down) / sens * 1000
 
 * A positive step raises IOUT with T, as a rising nitride threshold does.
-let step = ($up + down) / 2
-echo "trim_step_up_mv = $up"
+let step = (up + down) / 2
+echo "trim_step_up_mv = $&up"
 echo "trim_step_down_mv = $&down"
 echo "trim_step_mv = $&step"
 .endc

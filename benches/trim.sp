@@ -50,30 +50,39 @@ source benches/servo.ngs
 op
 set iout_zero = "$&i(viout)"
 
-* sensitivity to the nitride threshold, 5.5 mV
+* ----------------------------------------------------------------------------
+* Every code from -32 to +31, each ramped in from T = 0
+* ----------------------------------------------------------------------------
+* The ramps go before the sensitivity's operating point at pH 7.1: at
+* ss_3v0_m20C a ramp that followed it lost its first point.
+set trim_zero = $iout_zero
+set trim_code = 0
+source benches/trim_word.ngs
+set trim_list = ( $trim_iout )
+while $trim_code < 63
+  let trim_next = $trim_code + 1
+  set trim_code = "$&trim_next"
+  source benches/trim_word.ngs
+  set trim_list = ( $trim_list $trim_iout )
+end
+
+* sensitivity to the nitride threshold, 5.5 mV, at T = 0
 alter vphn dc = 7.1
 op
 let sens = (i(viout) - $iout_zero) / 5.5m
 set sens = "$&sens"
 let sens_us = sens * 1e6
 echo "sens_us = $&sens_us"
-alter vphn dc = 7
 
-* ----------------------------------------------------------------------------
-* Every code from -32 to +31, each ramped in from T = 0
-* ----------------------------------------------------------------------------
-set trim_zero = $iout_zero
+* steps and both ends, input-referred
 set trim_code = 0
-while $trim_code < 64
-  source benches/trim_word.ngs
-  let shift = ($trim_iout - $iout_zero) / $sens * 1000
+foreach trim_value $trim_list
+  let shift = ($trim_value - $iout_zero) / $sens * 1000
   if $trim_code > 0
     let step = shift - $shift_last
     echo "step_mv = $&step"
   end
   set shift_last = "$&shift"
-
-  * range at both ends, against T = 0
   if $trim_code = 0
     echo "range_low_mv = $&shift"
   end
