@@ -33,8 +33,9 @@ sequencer on a switched 1.2 V domain brings it out of power-down.
 
 The datasheet is `doc/datasheet.rst`, which `make test` generates from the
 sign-off runs, with every figure's source and run. The table below gives
-each row of the specification as the clean-clone CI run of this circuit
-left it: `signoff run signoff/amiph.toml`, whole, made by `.ci/run` on 8
+each row of the specification as the clean-clone CI run of the revision
+before the start-up trim left it (the trim's own figures follow the
+table): `signoff run signoff/amiph.toml`, whole, made by `.ci/run` on 8
 cores. In that run the two channels are the drawn core
 (`layout/core.tcl`), extracted with its wiring capacitance, every other
 analog block is its transistor-level xschem schematic, and the sequencer
@@ -109,6 +110,22 @@ within half a microsecond and READY returns only after a whole new
 sequence. IOUT holds 1 mV while READY is high only for VDDA falls of at
 most 0.05 V/us, which the datasheet states (0.60 and 0.71 mV at the
 slow cold and fast hot corners, schematic with the core extracted).
+
+The start-up trim (section 6 of the datasheet) adds its own rows, run in
+the same CI: trim_residual (the offset left by the search on the 100
+offset samples), trim_search, trim_drift and trim_drift_mismatch (the
+drift after the search at 27 C, nominal and on the 30 samples at each
+drift corner), trim_step (every code step at every corner),
+trim_step_carry (the step into the sign bit on each offset sample), and
+the wake-up and error at READY with TRIM_IN = +31 in the typical sweep,
+the top bench running TRIM_IN = -32 at every corner. Before the CI run,
+on the drawn core extracted, the steps were 0.2498 mV at tt_3v3_27C
+(`build/signoff/f_trim` less its planted fault, whose steps into bits 3
+and 4 read 1.25 and -1.75 mV), the drift after the search -0.021, -0.018
+and -0.024 mV at tt_3v3_27C, ss_3v0_85C and ff_3v6_m20C, and three offset
+samples at tt_3v3_27C were left at -0.19, -0.08 and -0.11 mV. The trim
+makes the start-up row miss at the slow corners (5.25 us at
+ss_3v0_m20C), which stays in `signoff/pending` with its attempts.
 
 Rows not met, each with its best figure and its recorded attempts, are
 listed in `signoff/pending`, which CI prints.
