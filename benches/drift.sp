@@ -11,6 +11,12 @@ Xro     vdda vdds 0 ref phn pho iout vn vo ns os nd od vn2 vn2c t0 t1 t2 t3 t4 t
 +       readout
 Xref    ref reftrim
 
+* The trim search runs only where trim_search is 1: the project's trim rows
+* set it at the three drift corners, and the mismatch samples of the drift
+* rows run without it, which saves CI about an hour of CPU time.
+.param trim_search = 0
+Vsearch search 0 {trim_search}
+
 * trim word, two's complement, each bit a level from 0 to 1: it ramps with
 * vtramp from 0 to the value of its vte source (benches/trim_word.ngs)
 Vtramp  tramp 0 0
@@ -41,12 +47,16 @@ let vref = v(ref)
 set vref = "$&vref"
 let trim_zero = i(viout)
 set trim_zero = "$&trim_zero"
+let trim_on = v(search)
+set trim_on = "$&trim_on"
 alter v.xref.vuse dc = 0
 alter v.xref.vtrim dc = $vref
 
 * trim search at 27 C, kept for the trimmed ends below
-source benches/search.ngs
-set trim_kept_code = $trim_code
+if $trim_on > 0.5
+  source benches/search.ngs
+  set trim_kept_code = $trim_code
+end
 
 * Each end is reached by continuation in temperature from 27 C, with the
 * nitride threshold at pH 7 and 7.1 at every step; the last two points give
@@ -83,16 +93,18 @@ set hot_check = "$&hot_check"
 * both ends again with the word found at 27 C, ramped in from T = 0 at
 * each end (benches/trim_word.ngs) and referred to the input by the
 * untrimmed sensitivity there
-set trim_code = $trim_kept_code
-set trim_zero = $hot0
-source benches/trim_word.ngs
-let trim_hot = $trim_iout / $hot_sens
-set trim_hot = "$&trim_hot"
-option temp = -20
-set trim_zero = $cold0
-source benches/trim_word.ngs
-let trim_cold = $trim_iout / $cold_sens
-set trim_cold = "$&trim_cold"
+if $trim_on > 0.5
+  set trim_code = $trim_kept_code
+  set trim_zero = $hot0
+  source benches/trim_word.ngs
+  let trim_hot = $trim_iout / $hot_sens
+  set trim_hot = "$&trim_hot"
+  option temp = -20
+  set trim_zero = $cold0
+  source benches/trim_word.ngs
+  let trim_cold = $trim_iout / $cold_sens
+  set trim_cold = "$&trim_cold"
+end
 
 let drift = ($hot - $cold) * 1000
 let cold_mv = $cold * 1000
@@ -103,14 +115,16 @@ echo "diff_hot_mv = $&hot_mv"
 echo "vref_v = $vref"
 echo "cold_check_na = $cold_check"
 echo "hot_check_na = $hot_check"
-let trim_drift = ($trim_hot - $trim_cold) * 1000
-let trim_cold_mv = $trim_cold * 1000
-let trim_hot_mv = $trim_hot * 1000
-let trim_word = $trim_kept_code - 32
-echo "trim_drift_mv = $&trim_drift"
-echo "trim_cold_mv = $&trim_cold_mv"
-echo "trim_hot_mv = $&trim_hot_mv"
-echo "drift_trim_word = $&trim_word"
-echo "drift_trim_fail = $trim_fail"
+if $trim_on > 0.5
+  let trim_drift = ($trim_hot - $trim_cold) * 1000
+  let trim_cold_mv = $trim_cold * 1000
+  let trim_hot_mv = $trim_hot * 1000
+  let trim_word = $trim_kept_code - 32
+  echo "trim_drift_mv = $&trim_drift"
+  echo "trim_cold_mv = $&trim_cold_mv"
+  echo "trim_hot_mv = $&trim_hot_mv"
+  echo "drift_trim_word = $&trim_word"
+  echo "drift_trim_fail = $trim_fail"
+end
 .endc
 .end

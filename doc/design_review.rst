@@ -347,10 +347,10 @@ that run. A case whose run is not built yet says so.
        mirrors into node A and out of the source
        (``doc/notes/trim-dac.md``).
      - The two fractions of one unit agree within 0.02 % (schematic,
-       scratch decks of the trim note). trim_drift in ``drift`` on every
-       sample at tt_3v3_27C, ss_3v0_85C and ff_3v6_m20C, CI run; before
-       CI, -0.021 mV at tt_3v3_27C and -0.024 mV at ff_3v6_m20C
-       (schematic).
+       scratch decks of the trim note). trim_drift in ``drift`` at
+       tt_3v3_27C, ss_3v0_85C and ff_3v6_m20C without mismatch, CI run;
+       before CI, -0.021, -0.018 and -0.024 mV. Not run on the mismatch
+       samples, for CI time (``signoff/pending``, trim_drift_samples).
    * - R4-10
      - Binary legs are not monotonic at the major carry on mismatch
        samples.
@@ -385,8 +385,8 @@ that run. A case whose run is not built yet says so.
    * - R4-13
      - The search must not multiply the CI time.
      - CI time
-     - The offset and drift benches run the search from each sample's own
-       equilibrium. Newton does not follow a change of the word, so each
+     - The offset bench runs the search from each sample's own
+       equilibrium, the drift bench at its three corners. Newton does not follow a change of the word, so each
        code is ramped in from T = 0 by a dc sweep of 25 steps, about 2.5 s
        (``benches/trim_word.ngs``, ``doc/notes/trim-dac.md``).
      - Not met: the sequencer with its search has 2930 transistors instead

@@ -25,11 +25,17 @@ set run_mark [report_begin]
 # the corner header that signoff would give it. Each case runs in a folder
 # of its own, because the DC benches write their seeded decks beside them,
 # and finds the project's ngspice scripts through the source path.
-proc run_bench {name deck standin {mode replace}} {
+proc run_bench {name deck standin {mode replace} {params {}}} {
     global root folder
     set source [open [file join $root $deck] r]
     set text [read $source]
     close $source
+    # a deck .param set as a row's "at" sets it
+    foreach {param value} $params {
+        if {![regsub "(?n)^\\.param\\s+$param\\s*=.*$" $text ".param $param = $value" text]} {
+            error "$deck has no .param $param"
+        }
+    }
     if {$mode eq "replace"} {
         set count [regsub {(?n)^\.include\s+\S+} $text ".include $standin" text]
         if {$count == 0} { error "$deck has no include to replace" }
@@ -126,6 +132,7 @@ expect offset_swapped $text {
 }
 set text [run_bench drift_known benches/drift.sp tests/cases/readout_drift.sp]
 expect drift_known $text {
+    trim_drift_mv  missing  0
     drift_mv       0.10385  2e-4
     diff_cold_mv   0.44812  2e-4
     diff_hot_mv    0.55197  2e-4
@@ -165,7 +172,7 @@ expect trim_low $text {
     trim_offset_mv -10.050251  2e-3
 }
 
-set text [run_bench trim_drift benches/drift.sp tests/cases/readout_trim_drift.sp]
+set text [run_bench trim_drift benches/drift.sp tests/cases/readout_trim_drift.sp replace {trim_search 1}]
 expect trim_drift $text {
     drift_mv          0.083078  2e-4
     drift_trim_word  -3         0
