@@ -60,6 +60,11 @@ Xdut    vdda vddd 0 nit_d nit_s oxi_d oxi_s iout clk rst pd ready
 +       cal sign trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5
 +       trim_out0 trim_out1 trim_out2 trim_out3 trim_out4 trim_out5 cal_fail amiph
 
+* Only the vectors that the control section reads are kept (as in the
+* top bench).
+.save v(ready) i(viout) v(vddd) v(cal_fail)
+.save v(trim_out0) v(trim_out1) v(trim_out2) v(trim_out3) v(trim_out4) v(trim_out5)
+
 .option method=trap reltol=1e-5 trtol=1
 .tran 20n 232u uic
 .control

@@ -42,6 +42,13 @@ Xdut    vdda vddd 0 nit_d nit_s oxi_d oxi_s iout clk rst pd ready
 * The sequencer's PSP103 transistors lose Newton at sharp clock edges under
 * the project's gear settings (doc/notes/seq-transient-nan.md), so the
 * whole-circuit transients integrate with trap and a tighter tolerance.
+* Only the vectors that the control section reads are kept: with all of
+* them the whole-circuit transients grew past 4 GB each, and eight at once
+* ran the machine out of memory.
+.save v(ready) v(pd) i(viout) i(vdda) i(vddd)
+.save v(xdut.fen) v(xdut.fenb) v(xdut.tu0) v(xdut.tub0) v(xdut.tu1) v(xdut.tub1) v(xdut.tu2) v(xdut.tub2) v(xdut.tu3) v(xdut.tub3) v(xdut.tu4) v(xdut.tub4) v(xdut.tu5) v(xdut.tub5)
+.include benches/gate_max.save
+
 .option method=trap reltol=1e-5 trtol=1
 .tran 50n 110u uic
 .control

@@ -42,6 +42,11 @@ Xdut    vdda vddd 0 nit_d nit_s oxi_d oxi_s iout clk rst pd ready
 * The sequencer's PSP103 transistors lose Newton at sharp clock edges under
 * the project's gear settings (doc/notes/seq-transient-nan.md), so the
 * whole-circuit transients integrate with trap and a tighter tolerance.
+* Only the vectors that the control section reads are kept: with all of
+* them the whole-circuit transients grew past 4 GB each, and eight at once
+* ran the machine out of memory.
+.save v(ready) i(viout)
+
 .option method=trap reltol=1e-5 trtol=1
 .tran 20n 109u uic
 .control
