@@ -97,7 +97,12 @@ any corner and spec:startup fails, the degeneration
 resistor of vi_conv drawn at half its length moves Gm (and the model's
 IOUT per pH with it) and fails spec:gm, READY decoded from the wrong
 state bit fails spec:logic, and one Is2 unit's source left open in the
-drawn core fails LVS in the core's run.
+drawn core fails LVS in the core's run. With the trim, two more are
+planted: SIGN taken with the wrong polarity, which fails spec:logic, and
+two trim bits of one channel swapped at their labels in the drawn core,
+which fails the trim step. The faults that need a simulation now rerun a
+copy of their row at the typical corner alone (startup_tt, gm_tt,
+trim_step_tt), to save CI time.
 
 The supply faults (VDDD absent, VDDA absent, dips to 2.0 and 1.5 V with
 the clock stopped, and a 3.6 to 3.0 V step) are run outside CI by `make
