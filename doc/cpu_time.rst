@@ -113,3 +113,33 @@ device range check and the datasheet with its plots. On this machine
 a two-core machine the 21600 s of bench time would come to about three
 hours, over the 120-minute limit; that was not run. The miss is listed
 in ``signoff/pending`` (ci_time) with the attempts that were made.
+
+4 With the start-up trim
+========================
+
+The trim doubled the cost of most runs. The routed sequencer with its
+search has 2930 transistors instead of 736, and a microsecond of clocked
+transient of the sequencer alone took 65.5 s instead of 6.0 s. The
+extracted core has 2178 transistors instead of 1054, 256 of them shorted
+dummies of the trim array. The whole-circuit transients and every DC
+sample grew accordingly.
+
+A clean-clone ``.ci/run`` of the first complete revision was stopped after
+50 minutes: the typical sweep, the four top runs and the power-down run
+each held more than 4 GB of saved vectors, and the sweep was ended by the
+kernel for lack of memory. In that run an offset sample took 207 to
+226 s, against about 47 s before, with the machine short of memory, and
+no top run had finished after 47 minutes. A top run at tt_3v3_27C, alone
+with eleven other runs on the eight cores, did not finish in 45 minutes
+(``build/signoff/new_top``).
+
+The following were changed for CI time and memory. The whole-circuit
+benches keep only the vectors that they read. The sweep lost its
+power-down cycle and second wake-up. The drift bench runs the trim search
+only at its three corners, not on the 90 mismatch samples. The planted
+faults that need a simulation rerun a copy of their row at the typical
+corner alone. The cold power-up of 40 us, which ss_3v0_m20C needs with
+the trim, is limited to the runs below 0 C of the benches that run there.
+The bench time of this revision is estimated at 50000 to 55000 s, which
+is close to the 120-minute limit on eight cores and far over the
+30-minute aim. It is listed in ``signoff/pending`` (ci_time).
