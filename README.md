@@ -121,7 +121,7 @@ the same CI: trim_residual (the offset left by the search on the 100
 offset samples), trim_search, trim_drift and trim_drift_search (the
 drift after the search at 27 C at the three drift corners; the 30
 mismatch samples at each run without the search, for CI time, as
-`signoff/pending` says), trim_step (every code step at three corners),
+`signoff/pending` says), trim_step (every code step at tt_3v3_27C and ss_3v0_85C),
 trim_step_carry (the step into the sign bit on each offset sample), and
 the wake-up and error at READY with TRIM_IN = +31 in the typical sweep,
 the top bench running TRIM_IN = -32 at every corner. Before the CI run,
