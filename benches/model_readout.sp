@@ -130,32 +130,24 @@ echo "iout_1001_ua = $&i1001_ua"
 echo "ua_per_ph_transistors = $&ua_per_ph"
 echo "gm_secant_us = $&gm_secant"
 
-* drift: reference held at its value at the corner, each end reached by
-* continuation in temperature from the corner, with the nitride threshold at
-* pH 7 and 7.1. The reference is not found again at 27 C: an operating
-* point at 27 C from the nodesets of ss_3v0_85C failed once the trim was
-* in the channels. Each sweep starts from an operating point at the corner.
-set corner_temp = $temp
-let span = -20 - $corner_temp
-let steps = span / 4.7
-let steps = floor(abs(steps) + 0.999) + (abs(span) lt 0.5)
-let step = (span - (abs(span) lt 0.5)) / steps
-set step = "$&step"
+* drift: reference found at 27 C and held, each end reached by continuation
+* in temperature with the nitride threshold at pH 7 and 7.1
+option temp = 27
+alter v.xref.vuse dc = 1
+source benches/servo.ngs
 op
-dc vstep 0 0.1 0.1 temp $corner_temp -20 $step
+let vref27 = v(ref)
+set vref27 = "$&vref27"
+alter v.xref.vuse dc = 0
+alter v.xref.vtrim dc = $vref27
+
+dc vstep 0 0.1 0.1 temp 27 -20 -4.7
 let last = length(i(viout)) - 1
 let cold0 = i(viout)[last - 1]
 let cold = cold0 / ((i(viout)[last] - cold0) / 5.5m)
 set cold = "$&cold"
 
-option temp = $corner_temp
-let span = 85 - $corner_temp
-let steps = span / 5.8
-let steps = floor(abs(steps) + 0.999) + (abs(span) lt 0.5)
-let step = (span + (abs(span) lt 0.5)) / steps
-set step = "$&step"
-op
-dc vstep 0 0.1 0.1 temp $corner_temp 85 $step
+dc vstep 0 0.1 0.1 temp 27 85 5.8
 let last = length(i(viout)) - 1
 let hot0 = i(viout)[last - 1]
 let hot = hot0 / ((i(viout)[last] - hot0) / 5.5m)
