@@ -125,13 +125,17 @@ mismatch samples at each run without the search, for CI time, as
 trim_step_carry (the step into the sign bit on each offset sample), and
 the wake-up and error at READY with TRIM_IN = +31 in the typical sweep,
 the top bench running TRIM_IN = -32 at every corner. Before the CI run,
-on the drawn core extracted, the steps were 0.2498 mV at tt_3v3_27C
-(`build/signoff/f_trim` less its planted fault, whose steps into bits 3
-and 4 read 1.25 and -1.75 mV), the drift after the search -0.021, -0.018
-and -0.024 mV at tt_3v3_27C, ss_3v0_85C and ff_3v6_m20C, and three offset
-samples at tt_3v3_27C were left at -0.19, -0.08 and -0.11 mV. The trim
+with the drawn core extracted, the code steps were 0.2498 mV at
+tt_3v3_27C (`signoff sim` of the planted trim fault, steps away from bits
+3 and 4), the drift after the search -0.018 mV at ss_3v0_85C (-0.021
+and -0.024 mV at tt_3v3_27C and ff_3v6_m20C with the core's schematic),
+and three offset samples at tt_3v3_27C went from 0.55, 1.41
+and -0.29 mV untrimmed to -0.22, -0.06 and -0.05 mV, with steps of 0.270,
+0.240 and 0.262 mV into the sign bit (a CI run stopped early). The trim
 makes the start-up row miss at the slow corners (5.25 us at
-ss_3v0_m20C), which stays in `signoff/pending` with its attempts.
+ss_3v0_m20C), and the model bench's readout deck loses Newton at
+ss_3v0_85C, so the model row is not measured there; both stay in
+`signoff/pending` with their attempts, and the verdict is SIGNOFF OPEN.
 
 Rows not met, each with its best figure and its recorded attempts, are
 listed in `signoff/pending`, which CI prints.
