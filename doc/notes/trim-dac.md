@@ -90,3 +90,16 @@ level of the follower enable, the output level of the macro's own shifters, and 
 by a ramp of 26 points from an operating point at T = 0 (`benches/trim_word.ngs`), with the word's
 sources left out of the seeding nodesets (`benches/equilibrium.ngs`). The level shifters of the word
 (`spice/trim_shift.sp`) are simulated in the whole-circuit benches.
+
+## 5. Open at -20 C
+
+The trim bench's ramps still lose Newton at ss_3v0_m20C and ff_3v6_m20C
+(`build/signoff/c_trim5`, `v_trim_ff_3v6_m20C`), and the offset, drift and
+model decks converge there only in the orders that they use now. A likely
+cause lies in the circuit: a switched-off unit leaves the source of its
+four-gate stack floating on leakage alone, so those nodes have no good
+starting point for Newton and settle slowly (the reason for the 40 us cold
+power-up). Moving each switch to the drain side of its stack, under the
+shared cascode where the sum node sits a few hundred millivolts above VSS,
+would tie every stack to VSS whether on or off. That changes the drawn
+core and is not done yet.
