@@ -77,7 +77,7 @@ op
 let hot_check = (i(viout) - $hot0) * 1e9
 set hot_check = "$&hot_check"
 
-* both ends again with the word found at 27 C, ramped in from T = 0 at
+* both ends again with the word found at 27 C, swept in from T = 0 at
 * each end (benches/trim_word.ngs) and referred to the input by the
 * untrimmed sensitivity there
 if $trim_on > 0.5

@@ -19,21 +19,18 @@ Vpho    pho  0 7
 Vvg     vg   0 1.5
 Viout   iout vg 0
 
-* trim word: each bit ramps with vtramp to the value of its vte source
-* (benches/trim_word.ngs)
-Vtramp  tramp 0 0
-Vte0    te0 0 0
-Vte1    te1 0 0
-Vte2    te2 0 0
-Vte3    te3 0 0
-Vte4    te4 0 0
-Vte5    te5 0 0
-Bt0     t0 0 V = V(te0) * V(tramp)
-Bt1     t1 0 V = V(te1) * V(tramp)
-Bt2     t2 0 V = V(te2) * V(tramp)
-Bt3     t3 0 V = V(te3) * V(tramp)
-Bt4     t4 0 V = V(te4) * V(tramp)
-Bt5     t5 0 V = V(te5) * V(tramp)
+* trim word as one level, the offset-binary code U (benches/trim_ramp.inc,
+* benches/trim_word.ngs); T = 0 at U = 32
+.func trim_bit(n, w) {floor(n/w) - 2*floor(n/(2*w))}
+.func trim_level(x, w) {trim_bit(floor(x) + 32, w)*(1 - x + floor(x))
++                       + trim_bit(floor(x) + 33, w)*(x - floor(x))}
+Vtramp  tramp 0 32
+Bt0     t0 0 V = trim_level(V(tramp), 1)
+Bt1     t1 0 V = trim_level(V(tramp), 2)
+Bt2     t2 0 V = trim_level(V(tramp), 4)
+Bt3     t3 0 V = trim_level(V(tramp), 8)
+Bt4     t4 0 V = trim_level(V(tramp), 16)
+Bt5     t5 0 V = trim_level(V(tramp), 32)
 Xro     vdda vdds 0 ref phn pho iout vn vo ns os nd od vn2 vn2c t0 t1 t2 t3 t4 t5 readout
 Xref    ref reftrim
 
@@ -49,7 +46,7 @@ op
 let zero = i(viout)
 set zero = "$&zero"
 
-* T = +1 and T = -1, each ramped in from T = 0, before the sensitivity's
+* T = +1 and T = -1, each swept in from T = 0, before the sensitivity's
 * operating point at pH 7.1, after which a ramp lost its first point at
 * ss_3v0_m20C
 set trim_zero = $zero

@@ -17,18 +17,18 @@ Xref    ref reftrim
 .control
 source benches/equilibrium.ngs
 
-* pH 7 with both sources at 0.8 V
+* pH 7 with both sources at 0.8 V, and the nitride threshold moved by
+* 5.5 mV, in one sweep: each analysis costs about 5 s of set-up with the
+* mismatch models (benches/trim_word.ngs)
 source benches/servo.ngs
-op
-echo "source_nit_v = $&v(ns)"
-echo "source_oxi_v = $&v(os)"
-let iout0 = i(viout)
+dc vphn 7 7.1 0.1
+let source_nit = v(ns)[0]
+let source_oxi = v(os)[0]
+echo "source_nit_v = $&source_nit"
+echo "source_oxi_v = $&source_oxi"
+let iout0 = i(viout)[0]
 set iout0 = "$&iout0"
-
-* the nitride threshold moved by 5.5 mV
-alter vphn dc = 7.1
-op
-let sens = (i(viout) - $iout0) / 5.5m
+let sens = (i(viout)[1] - $iout0) / 5.5m
 let offset = $iout0 / sens * 1000
 let sens_us = sens * 1e6
 set sens = "$&sens"
@@ -36,7 +36,6 @@ echo "offset_mv = $&offset"
 echo "sens_us = $&sens_us"
 
 * trim search and the offset left after it
-alter vphn dc = 7
 set trim_zero = $iout0
 source benches/search.ngs
 let trim_offset = $trim_iout / $sens * 1000

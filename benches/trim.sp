@@ -38,9 +38,10 @@ op
 set iout_zero = "$&i(viout)"
 
 * ----------------------------------------------------------------------------
-* Every code from -32 to +31, each ramped in from T = 0
+* Every code from -32 to +31, swept in from T = 0 in two sweeps, one to
+* each end (benches/trim_word.ngs)
 * ----------------------------------------------------------------------------
-* The ramps go before the sensitivity's operating point at pH 7.1: at
+* The sweeps go before the sensitivity's operating point at pH 7.1: at
 * ss_3v0_m20C a ramp that followed it lost its first point.
 set trim_zero = $iout_zero
 set trim_code = 0

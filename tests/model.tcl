@@ -245,7 +245,7 @@ proc model_trim_deck {name up down {strip ""}} {
     set channel [open [file join $root benches readout.sp] w]
     puts -nonewline $channel $text
     close $channel
-    foreach file {isfet.sp equilibrium.ngs servo.ngs trim_word.ngs trim_bits.ngs} {
+    foreach file {isfet.sp equilibrium.ngs servo.ngs trim_word.ngs} {
         file copy [file join $model_root benches $file] [file join $root benches $file]
     }
     set channel [open [file join $root init .spiceinit] w]
