@@ -78,29 +78,35 @@ doc/layout.png: build/layout/core.gds layout/picture.py
 # ----------------------------------------------------------------------------
 # Typical sweep, plotted from the sign-off run's log
 # ----------------------------------------------------------------------------
-SWEEP_LOG := build/signoff/amiph/spec/sweep/tt_3v3_27C/run.log
+SWEEP_LOG := build/signoff/whole/spec/sweep/tt_3v3_27C/run.log
 .PHONY: plots sweep datasheet
 plots:
 	tclsh scripts/plot_sweep.tcl $(SWEEP_LOG) doc/sweep.png
 
 # the sweep alone, while working
 sweep: netlists
-	signoff sim signoff/amiph.toml sweep --corner tt_3v3_27C | tee build/sweep.txt
-	tclsh scripts/plot_sweep.tcl build/signoff/amiph.sim.sweep/spec/sweep/tt_3v3_27C/run.log doc/sweep.png
+	signoff sim runs/whole.toml sweep --corner tt_3v3_27C | tee build/sweep.txt
+	tclsh scripts/plot_sweep.tcl build/signoff/whole.sim.sweep/spec/sweep/tt_3v3_27C/run.log doc/sweep.png
 
 # ----------------------------------------------------------------------------
-# Datasheet, its tables and plots from the sign-off runs
+# Datasheet, its tables and plots from the sign-off runs and make whole
 # ----------------------------------------------------------------------------
-RUNS := amiph=build/signoff/amiph core=build/signoff/core
+RUNS := amiph=build/signoff/amiph core=build/signoff/core whole=build/signoff/whole
 
 datasheet:
-	tclsh scripts/plot_datasheet.tcl build/signoff/amiph doc
+	tclsh scripts/plot_datasheet.tcl build/signoff/amiph build/signoff/whole doc
 	tclsh scripts/datasheet.tcl doc/datasheet.rst.in doc/datasheet.rst $(RUNS)
 
 # ----------------------------------------------------------------------------
 # Runs outside CI, recorded in doc/
 # ----------------------------------------------------------------------------
-.PHONY: crossings order slew clock cal
+.PHONY: crossings order slew clock cal whole
+# the whole-circuit transients: top at four corners, the typical sweep and
+# power-down, about two hours a run with the trim sequencer, eight cores
+whole: netlists layout
+	@mkdir -p build
+	@set -o pipefail; signoff run runs/whole.toml | tee build/whole.txt
+
 crossings: netlists layout
 	@mkdir -p build
 	@set -o pipefail; signoff run runs/crossings.toml | tee build/crossings.txt
@@ -129,12 +135,13 @@ cal: netlists layout
 # CI
 # ----------------------------------------------------------------------------
 .PHONY: test check rules signoff signoff_amiph signoff_core devices
-# The tests, the rule checks and both sign-off runs go side by side, so
-# that the long whole-circuit transients start at once; the device check,
-# plots and datasheet read the sign-off runs afterwards.
+# The tests, the rule checks and both sign-off runs go side by side; the
+# device check reads the sign-off runs afterwards. The plots and the
+# datasheet also read the whole-circuit runs of make whole, which stay out
+# of CI (runs/whole.toml), so they are made by make plots datasheet after it.
 test: netlists layout
 	$(MAKE) -j4 check rules signoff
-	$(MAKE) devices plots datasheet
+	$(MAKE) devices
 
 check: netlists
 	tclsh tests/run.tcl

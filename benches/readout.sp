@@ -5,6 +5,14 @@
 * ideal source drives a VDDA-domain gate. PHN and PHO carry each sensor's pH
 * in volts; the oxide side uses the nitride model, so both sensors are the
 * same device unless the bench gives them other slopes.
+* The seeding power-up of benches/equilibrium.ngs is the only transient of
+* the benches that include this fixture, and it only gives Newton its
+* starting point. A charge tolerance of 1 pC lets its steps grow over the
+* small nodes: 32 s in place of 76 s at tt_3v3_27C, with the offset, the
+* trimmed offset, the word and the carry step of offset sample 2 the same
+* to 5 digits. The DC analyses that give every figure do not read it.
+.option chgtol=1e-12
+
 .include ../spice/core.sp
 .include isfet.sp
 

@@ -143,3 +143,34 @@ the trim, is limited to the runs below 0 C of the benches that run there.
 The bench time of this revision is estimated at 50000 to 55000 s, which
 is close to the 120-minute limit on eight cores and far over the
 30-minute aim. It is listed in ``signoff/pending`` (ci_time).
+
+5 Whole-circuit transients out of CI
+====================================
+
+The CI run of the trim revision stopped at its 120-minute limit, with the
+core's sign-off passed and the whole-circuit transients still running.
+Timed in stages beside seven other runs, a top run at tt_3v3_27C took
+1576 s for its first 12 us of 78 us, and 100 to 410 s for each clocked
+microsecond after the PD release: about two hours a run. The sequencer's
+edges set its steps (``doc/notes/whole-circuit-time.md``, with the
+numerical settings tried). The top, sweep and power-down benches now run
+outside CI by ``make whole`` (``runs/whole.toml``), and their locked rows
+stand in ``signoff/pending``.
+
+The DC samples were made cheaper as well. With mismatch every analysis
+costs about 5 s of set-up against 16 ms a Newton iteration (offset sample
+2 at tt_3v3_27C: an operating point 6.2 s with 24 iterations, a 101-point
+dc sweep 8.6 s with 224), and an offset sample spent 79 s in its seeding
+power-up, 30 s in three servo steps, 39 s in two operating points and
+about 140 s in the trim search, whose eight codes each took an operating
+point and a ramp. Now the search reads a table of codes that one sweep a
+side fills (``benches/trim_word.ngs``), the servo takes two steps, the
+offset's sensitivity comes from one two-point sweep, and the seeding
+power-up of the benches on ``benches/readout.sp`` runs with a 1 pC charge
+tolerance (32 s in place of 76 s). An offset sample then takes about
+100 s and a drift sample about 108 s (ff_3v6_m20C), with the same figures
+to 5 digits where they were compared.
+
+The estimate for CI without the whole-circuit transients is about
+33000 s of benches, about 70 minutes on eight cores; the clean-clone run
+that measures it is recorded in ``signoff/pending`` (ci_time).

@@ -1,11 +1,12 @@
 # ============================================================================
 # plot_datasheet.tcl    wake-up and offset plots of the datasheet
 # ============================================================================
-# Usage: tclsh scripts/plot_datasheet.tcl SIGNOFF_FOLDER DOC_FOLDER
+# Usage: tclsh scripts/plot_datasheet.tcl SIGNOFF_FOLDER WHOLE_FOLDER DOC_FOLDER
+# (the runs of signoff/amiph.toml and of runs/whole.toml)
 source [file join [file dirname [info script]] figures.tcl]
 source [file join [file dirname [info script]] log_table.tcl]
 
-lassign $argv root doc
+lassign $argv root whole doc
 set work build/plots
 file mkdir $work
 
@@ -26,7 +27,7 @@ proc gnuplot {path script} {
 # Wake-up at the typical corner
 # ----------------------------------------------------------------------------
 set columns {wake_t_us wake_iout_ua wake_ready_v wake_bias_en_v wake_fol_en_v}
-set rows [log_table::read [file join $root spec top tt_3v3_27C run.log] $columns 200]
+set rows [log_table::read [file join $whole spec top tt_3v3_27C run.log] $columns 200]
 write_data $work/wake.dat $rows
 
 gnuplot $work/wake.gp "set terminal pngcairo size 640,480 font 'sans,10' noenhanced
@@ -63,7 +64,7 @@ write_data $work/offset.dat $bars
 set mean  [figures::stat mean $offsets]
 set sigma [figures::stat sigma $offsets]
 
-set title [format {amiph input-referred offset, %d samples, extracted core, tt_3v3_27C (offset bench)\nmean %.2f mV, sigma %.2f mV} \
+set title [format {amiph input-referred offset, %d samples, schematic with mismatch, tt_3v3_27C (offset bench)\nmean %.2f mV, sigma %.2f mV} \
     [llength $offsets] $mean $sigma]
 gnuplot $work/offset.gp "set terminal pngcairo size 640,420 font 'sans,10' noenhanced
 set output '$doc/offset.png'

@@ -31,8 +31,8 @@ sequencer on a switched 1.2 V domain brings it out of power-down.
 
 ## 1 Results
 
-The datasheet is `doc/datasheet.rst`, which `make test` generates from the
-sign-off runs, with every figure's source and run. The table below gives
+The datasheet is `doc/datasheet.rst`, which `make datasheet` generates from
+the sign-off runs and those of `make whole`, with every figure's source and run. The table below gives
 each row of the specification as the clean-clone CI run of the revision
 before the start-up trim left it (the trim's own figures follow the
 table): `signoff run signoff/amiph.toml`, whole, made by `.ci/run` on 8
@@ -117,25 +117,35 @@ most 0.05 V/us, which the datasheet states (0.60 and 0.71 mV at the
 slow cold and fast hot corners, schematic with the core extracted).
 
 The start-up trim (section 6 of the datasheet) adds its own rows, run in
-the same CI: trim_residual (the offset left by the search on the 100
-offset samples), trim_search, trim_drift and trim_drift_search (the
-drift after the search at 27 C at the three drift corners; the 30
-mismatch samples at each run without the search, for CI time, as
-`signoff/pending` says), trim_step (every code step at tt_3v3_27C and ss_3v0_85C),
-trim_step_carry (the step into the sign bit on each offset sample), and
-the wake-up and error at READY with TRIM_IN = +31 in the typical sweep,
-the top bench running TRIM_IN = -32 at every corner. Before the CI run,
-with the drawn core extracted, the code steps were 0.2498 mV at
-tt_3v3_27C (`signoff sim` of the planted trim fault, steps away from bits
-3 and 4), the drift after the search -0.018 mV at ss_3v0_85C (-0.021
-and -0.024 mV at tt_3v3_27C and ff_3v6_m20C with the core's schematic),
-and three offset samples at tt_3v3_27C went from 0.55, 1.41
-and -0.29 mV untrimmed to -0.22, -0.06 and -0.05 mV, with steps of 0.270,
-0.240 and 0.262 mV into the sign bit (a CI run stopped early). The trim
-makes the start-up row miss at the slow corners (5.25 us at
-ss_3v0_m20C), and the model bench's readout deck loses Newton at
-ss_3v0_85C, so the model row is not measured there; both stay in
-`signoff/pending` with their attempts, and the verdict is SIGNOFF OPEN.
+CI: trim_residual (the offset left by the search on the 100 offset
+samples), trim_search, trim_drift and trim_drift_search (the drift after
+the search at 27 C at the three drift corners; the 30 mismatch samples at
+each run without the search, as `signoff/pending` says), trim_step (every
+code step at tt_3v3_27C, ss_3v0_85C and ff_3v6_m20C) and trim_step_carry
+(the step into the sign bit on each offset sample). The DC benches reach
+each code of the word by a dc sweep from T = 0 through the codes between
+(`benches/trim_word.ngs`, `doc/notes/trim-dac.md`). Before the CI run,
+on the core's schematic with mismatch, offset sample 2 at tt_3v3_27C went
+from 1.41 mV untrimmed to -0.061 mV with word -6 and a step of 0.240 mV
+into the sign bit; the trim bench gave code steps of 0.2498 mV at
+tt_3v3_27C, 0.2632 mV at ss_3v0_85C and 0.2364 mV at ff_3v6_m20C
+(`signoff sim`, build/signoff/n_trim*), and the drift after the search was
+-0.018 mV at ss_3v0_85C and -0.024 mV at ff_3v6_m20C.
+
+With the trim the sequencer grew to 2930 transistors, and a whole-circuit
+transient, clocked through a wake-up, now takes about two hours a run
+(`doc/notes/whole-circuit-time.md`). The top bench at the four corners,
+the typical sweep (with TRIM_IN = +31, where the top bench runs -32) and
+the power-down bench therefore run outside CI by `make whole`
+(`runs/whole.toml`). The locked rows that they measure (wake,
+wake_settled, function, function_tt, supply_active, supply_pd) are not
+measured by the CI run and stand in `signoff/pending` with their figures
+from the revision before the trim, which the table above gives; `make
+whole` has not been run in full on this revision. The trim also makes
+the start-up row miss at the slow corners (5.25 us at ss_3v0_m20C), and
+the model bench's readout deck loses Newton at ss_3v0_85C, so the model
+row is not measured there. All of these stay in `signoff/pending`, and
+the verdict is SIGNOFF OPEN.
 
 Rows not met, each with its best figure and its recorded attempts, are
 listed in `signoff/pending`, which CI prints.
@@ -146,14 +156,15 @@ Two commands do all the set-up and work on a fresh machine:
 
 ```
 make        # netlists, sequencer synthesis and its routed netlist from the stock flow, the drawn core's GDS
-make test   # the whole of CI: own tests, rule checks, signoff run on both configurations, datasheet and plots
+make test   # the whole of CI: own tests, rule checks, signoff run on both configurations, device range check
 ```
 
 `.ci/run` installs what it uses (Debian's gnuplot-nox, tcl and patch) and
-runs both. A clean-clone run on 8 cores took 50 minutes, over the
-30-minute aim, with about 21600 s of benches, because the extracted core
-now holds every finger of at most 10 um as a transistor of its own and the
-typical sweep alone takes 45 minutes (`doc/cpu_time.rst`, `signoff/pending`).
+runs both. The whole-circuit transients run outside CI (`make whole`,
+about two hours a run on eight cores side by side), and the plots and the
+datasheet read them, so they are made by `make plots datasheet` after
+`make whole`. CI's time is in `doc/cpu_time.rst` and in the ci_time row
+of `signoff/pending`.
 
 ## 3 Tools
 
@@ -265,6 +276,6 @@ Section 6 of the datasheet gives its equation and use.
 | `benches/` | one ngspice deck per bench, the sensor fixture `isfet.sp`, the DC fixture `readout.sp`, and the command benches `model.tcl` and `logic.tcl` with their decks and testbenches |
 | `scripts/` | sequencer synthesis and its SPICE writer, the datasheet generator and plots, the project's measurement of LU.b and the wide-line spacings, and the device range check |
 | `signoff/` | configurations of the macro and of the drawn core, the locked limits and the pending list |
-| `runs/` | configurations run once outside CI: the crossing corners, the supply faults, the ends of the CLK range and the calibrating wake-up |
+| `runs/` | configurations run outside CI: the whole-circuit transients, the crossing corners, the supply faults, the ends of the CLK range and the calibrating wake-up |
 | `tests/` | tests of the benches' own measurements, with stand-in circuits in `tests/cases/`, the sequencer bench, the rule tests and the planted faults in `tests/faults/` |
-| `doc/` | datasheet (`datasheet.rst`, generated from `datasheet.rst.in` by `make test`), design review, CPU time, offset shares, crossings, supply faults, design notes, plots |
+| `doc/` | datasheet (`datasheet.rst`, generated from `datasheet.rst.in` by `make datasheet`), design review, CPU time, offset shares, crossings, supply faults, design notes, plots |

@@ -103,3 +103,25 @@ power-up). Moving each switch to the drain side of its stack, under the
 shared cascode where the sum node sits a few hundred millivolts above VSS,
 would tie every stack to VSS whether on or off. That changes the drawn
 core and is not done yet.
+
+## 6. One sweep a side, code to code
+
+Each analysis of a mismatch sample costs about 5 s of set-up before its
+first Newton iteration, against about 16 ms an iteration (offset sample 2
+at tt_3v3_27C: an operating point 6.2 s with 24 iterations, a 101-point dc
+sweep 8.6 s with 224), so the eight ramps of a search, each with its own
+operating point at T = 0, took about 140 s of the sample's 293 s. The word
+is now one level, the code U, with every bit moving linearly between two
+neighbouring codes (`benches/trim_ramp.inc`), and `benches/trim_word.ngs`
+sweeps U from 32 (T = 0) to the end of the block that holds the code asked
+for (31, 16 or 0 below, 33, 48 or 63 above), keeping IOUT at every code
+passed in a table that later codes on that side read.
+
+| Form | Result |
+|---|---|
+| 8 points a code, offset sample 2 at tt_3v3_27C | loses Newton on the way to code 16; the fallback operating point fails (`/tmp` scratch run, not kept) |
+| 32 points a code, the same sample | converges: word -6, trimmed offset -0.0611 mV and carry step 0.2403 mV, as with the ramps; the search's sweep 43 s, the sample 150 s against 293 s |
+| offset, 2 samples (`build/signoff/n_off`) | the same figures as before to 5 digits, 182 s for both side by side |
+| drift, ss_3v0_85C, 2 samples and the trim search (`build/signoff/n_drift`) | trim drift -0.018 mV, as before |
+| trim bench, tt_3v3_27C, ss_3v0_85C, ff_3v6_m20C (`build/signoff/n_trim*`) | converges at all three, 350, 380 and 441 s; ff_3v6_m20C lost Newton with the ramps |
+| trim bench, ss_3v0_m20C | the sweep from T = 0 down to T = -32 loses Newton and the fallback fails; still open (`signoff/pending`, trim_step_cold) |
