@@ -386,10 +386,12 @@ that run. A case whose run is not built yet says so.
      - The search must not multiply the CI time.
      - CI time
      - The offset bench runs the search from each sample's own
-       equilibrium, the drift bench at its three corners. Newton does not follow a change of the word, so each
-       code is ramped in from T = 0 by a dc sweep of 25 steps, about 2.5 s
-       (``benches/trim_word.ngs``, ``doc/notes/trim-dac.md``).
+       equilibrium, the drift bench at its three corners. Newton does not follow a change of the word, so the
+       codes are swept in from T = 0, 32 points a code, one sweep to the end of each block that the search
+       reaches, into a table that the search reads (``benches/trim_word.ngs``, ``doc/notes/trim-dac.md``).
      - Not met: the sequencer with its search has 2930 transistors instead
-       of 736 and the extracted core 2178 instead of 1054, so every
-       whole-circuit transient runs about twice as long. CI time is in
-       ``signoff/pending`` (ci_time).
+       of 736 and the extracted core 2178 instead of 1054; a whole-circuit
+       transient now takes about two hours, so the top, sweep and
+       power-down benches run outside CI by ``make whole``
+       (``doc/notes/whole-circuit-time.md``). An offset sample takes about
+       100 s with the search. CI time is in ``signoff/pending`` (ci_time).
