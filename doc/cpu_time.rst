@@ -171,6 +171,13 @@ tolerance (32 s in place of 76 s). An offset sample then takes about
 100 s and a drift sample about 108 s (ff_3v6_m20C), with the same figures
 to 5 digits where they were compared.
 
-The estimate for CI without the whole-circuit transients is about
-33000 s of benches, about 70 minutes on eight cores; the clean-clone run
-that measures it is recorded in ``signoff/pending`` (ci_time).
+A clean-clone ``.ci/run`` of this revision took 100.8 minutes on the
+eight cores, with 39600 s of CPU (user time of the run), while one top run
+of ``make whole`` ran beside it. In it the offset samples ran from 19:13
+to 20:00 and the drift samples from 19:59 to 20:44, about 150 and 170 s a
+sample beside seven other runs, the model bench took about 31 minutes a
+corner from the start, and the trim bench and the planted faults ended
+the run. Its one failure was the planted READY fault, whose patch no
+longer applied to the sequencer with the search; it was rebased and its
+copy fails the logic bench with 145 failures. The aim of 30 minutes is not
+met (``signoff/pending``, ci_time).
