@@ -8,7 +8,9 @@ for the 2 us supply ramp, 76 s for the next 3 us in power-down, and then
 100 to 410 s for each clocked microsecond from the PD release on: 1576 s
 for the first 12 us of its 78 us. READY comes about 35 us after the
 release, so a top run takes about two hours, and the sweep (109 us) and
-the power-down run (110 us) as long. The first whole-circuit deck, with
+the power-down run (110 us) as long. A whole top run at tt_3v3_27C, beside
+the clean-clone CI run, had not finished when signoff's 100-minute
+time-out ended it (`signoff sim signoff/amiph.toml top`, build/signoff/w_top). The first whole-circuit deck, with
 the sequencer before the trim, ran at 3.4 s a simulated microsecond.
 
 ## Cause
