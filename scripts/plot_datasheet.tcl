@@ -64,7 +64,7 @@ write_data $work/offset.dat $bars
 set mean  [figures::stat mean $offsets]
 set sigma [figures::stat sigma $offsets]
 
-set title [format {amiph input-referred offset, %d samples, schematic with mismatch, tt_3v3_27C (offset bench)\nmean %.2f mV, sigma %.2f mV} \
+set title [format {amiph input-referred offset, %d samples, extracted core, tt_3v3_27C (offset bench)\nmean %.2f mV, sigma %.2f mV} \
     [llength $offsets] $mean $sigma]
 gnuplot $work/offset.gp "set terminal pngcairo size 640,420 font 'sans,10' noenhanced
 set output '$doc/offset.png'

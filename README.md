@@ -124,13 +124,17 @@ each run without the search, as `signoff/pending` says), trim_step (every
 code step at tt_3v3_27C, ss_3v0_85C and ff_3v6_m20C) and trim_step_carry
 (the step into the sign bit on each offset sample). The DC benches reach
 each code of the word by a dc sweep from T = 0 through the codes between
-(`benches/trim_word.ngs`, `doc/notes/trim-dac.md`). Before the CI run,
-on the core's schematic with mismatch, offset sample 2 at tt_3v3_27C went
-from 1.41 mV untrimmed to -0.061 mV with word -6 and a step of 0.240 mV
-into the sign bit; the trim bench gave code steps of 0.2498 mV at
-tt_3v3_27C, 0.2632 mV at ss_3v0_85C and 0.2364 mV at ff_3v6_m20C
-(`signoff sim`, build/signoff/n_trim*), and the drift after the search was
--0.018 mV at ss_3v0_85C and -0.024 mV at ff_3v6_m20C.
+(`benches/trim_word.ngs`, `doc/notes/trim-dac.md`). In the clean-clone
+CI run of this revision (commit 5400a10, `.ci/run`, the core extracted
+and every other block its schematic, with mismatch on the samples), the
+100 offset samples at
+tt_3v3_27C went from 3 sigma +2.73 mV untrimmed (offset and
+offset_stretch met) to -0.324 mV trimmed (trim_residual met, search
+accepted on all 100), with steps of 0.221 to 0.287 mV into the sign bit;
+the trim bench gave code steps of 0.236 to 0.263 mV over tt_3v3_27C,
+ss_3v0_85C and ff_3v6_m20C; the drift after the search was -0.018 to
+-0.024 mV at the three drift corners, and the 90 drift samples without
+the search at most 0.866 mV (drift_mismatch met).
 
 With the trim the sequencer grew to 2930 transistors, and a whole-circuit
 transient, clocked through a wake-up, now takes about two hours a run
