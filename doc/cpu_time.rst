@@ -150,7 +150,7 @@ is close to the 120-minute limit on eight cores and far over the
 The CI run of the trim revision stopped at its 120-minute limit, with the
 core's sign-off passed and the whole-circuit transients still running.
 Timed in stages beside seven other runs, a top run at tt_3v3_27C took
-1576 s for its first 12 us of 78 us, and 100 to 410 s for each clocked
+1576 s for its first 12 us of 78 us, and 100 to 280 s for each clocked
 microsecond after the PD release: about two hours a run. The sequencer's
 edges set its steps (``doc/notes/whole-circuit-time.md``, with the
 numerical settings tried). The top, sweep and power-down benches now run

@@ -5,7 +5,8 @@ The CI run of the trim revision stopped at its 120-minute limit with the
 top, sweep and power-down transients still running. A top run at
 tt_3v3_27C, timed in stages beside seven other ngspice runs, took 155 s
 for the 2 us supply ramp, 76 s for the next 3 us in power-down, and then
-100 to 410 s for each clocked microsecond from the PD release on: 1576 s
+100 to 280 s for each clocked microsecond after it (112 s for 6 to 7 us,
+278 s for 7 to 8 us, 410 s for 8 to 10 us, 297 s for 10 to 12 us): 1576 s
 for the first 12 us of its 78 us. READY comes about 35 us after the
 release, so a top run takes about two hours, and the sweep (109 us) and
 the power-down run (110 us) as long. A whole top run at tt_3v3_27C, beside
