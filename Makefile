@@ -71,6 +71,19 @@ build/layout/core.gds: layout/core.tcl layout/extblock.py
 	klayout -zz -r layout/extblock.py -rd source=build/layout/core_magic.gds -rd target=$@
 	@test -s $@
 
+# the core as simulated: the sign-off run's extraction of the drawn core
+# (signoff extract, which fails on a layout that does not match the
+# schematic) with its parallel fingers merged (doc/notes/merged-fingers.md)
+.PHONY: core_sim
+all: core_sim
+core_sim: build/layout/core_sim.spice
+
+build/layout/core_sim.spice: build/layout/core.gds build/core/core.spice \
+                             signoff/core.toml scripts/merge_fingers.tcl
+	rm -f build/extracted/core.spice
+	signoff extract signoff/core.toml core
+	tclsh scripts/merge_fingers.tcl build/extracted/core.spice build/core/core.spice $@
+
 doc/layout.png: build/layout/core.gds layout/picture.py
 	klayout -zz -r layout/picture.py -rd source=$< -rd target=$@
 	@test -s $@
@@ -139,7 +152,7 @@ cal: netlists layout
 # device check reads the sign-off runs afterwards. The plots and the
 # datasheet also read the whole-circuit runs of make whole, which stay out
 # of CI (runs/whole.toml), so they are made by make plots datasheet after it.
-test: netlists layout
+test: netlists layout core_sim
 	$(MAKE) -j4 check rules signoff
 	$(MAKE) devices
 
@@ -154,7 +167,7 @@ devices: netlists
 rules: layout
 	tclsh scripts/rules.tcl build/layout/core.gds core
 
-signoff_amiph: netlists layout
+signoff_amiph: netlists layout core_sim
 	@set -o pipefail; signoff run signoff/amiph.toml | tee build/signoff.txt
 
 signoff_core: netlists layout

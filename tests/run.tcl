@@ -449,6 +449,7 @@ source tests/model.tcl
 source [file join [file dirname [info script]] flow.tcl]
 source tests/logic.tcl
 source tests/devices.tcl
+source tests/merge.tcl
 
 # ----------------------------------------------------------------------------
 # Datasheet figures

@@ -43,6 +43,18 @@ is its routed sg13g2_stdcell netlist in transistors. The model row comes
 from the real-number model against those transistors, the logic row from
 the RTL and the model, and the flow rows from the routed sequencer.
 
+Since that run the benches simulate the drawn core from `make core_sim`:
+Magic's flat extraction with its wiring capacitance, as the sign-off run
+makes it, with each group of parallel fingers written as one device of
+m fingers and the shorted dummies left out (`scripts/merge_fingers.tcl`,
+`doc/notes/merged-fingers.md`). It is exact without mismatch (offset
+within 2e-8 mV, sensitivity and trim step to six digits) and gives each device the same mismatch
+distribution, and an offset sample takes 35 s instead of 85 s. The
+sign-off run checks it against the schematic and Magic's capacitance
+(`extracted` in `signoff/amiph.toml`); the core's own configuration
+(`signoff/core.toml`) and the runs outside CI still simulate Magic's
+netlist finger by finger.
+
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
 | offset | 3 sigma within 6 mV | mean 0.015 mV, 3 sigma -2.68 to +2.71 mV, 100 samples | tt_3v3_27C | met |
@@ -99,8 +111,8 @@ IOUT per pH with it) and fails spec:gm, READY decoded from the wrong
 state bit fails spec:logic, and one Is2 unit's source left open in the
 drawn core fails LVS in the core's run. With the trim, two more are
 planted: SIGN taken with the wrong polarity, which fails spec:logic, and
-two trim bits of one channel swapped at their labels in the drawn core,
-which fails the trim step. The faults that need a simulation now rerun a
+two trim bits of one channel swapped in its wiring, in the schematic and
+the drawn core alike so that LVS still matches, which fails the trim step. The faults that need a simulation now rerun a
 copy of their row at the typical corner alone (startup_tt, gm_tt,
 trim_step_tt), to save CI time.
 
