@@ -181,3 +181,46 @@ the run. Its one failure was the planted READY fault, whose patch no
 longer applied to the sequencer with the search; it was rebased and its
 copy fails the logic bench with 145 failures. The aim of 30 minutes is not
 met (``signoff/pending``, ci_time).
+
+6 Merged fingers
+================
+
+Magic writes the drawn core finger by finger, and every ngspice Newton
+iteration evaluates PSP103 once an instance: in offset sample 10 at
+tt_3v3_27C the matrix load took 4.5 of the 5.0 s of an operating point.
+The benches now simulate the sign-off run's extraction with each group of
+parallel fingers as one device (``make core_sim``,
+``doc/notes/merged-fingers.md``): 772 MOS instances in place of 2178,
+exact without mismatch. Timed on this machine with ``signoff sim``, one
+bench at tt_3v3_27C, six runs at once:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Finger netlist (s)
+     - Merged (s)
+   * - offset sample, alone
+     - 85
+     - 35
+   * - offset sample, six at once
+     - 150 (CI, eight at once)
+     - 46 to 52
+   * - drift sample, six at once
+     - 170 (CI, eight at once)
+     - 41 to 47
+   * - trim bench
+     - up to 397 (CI)
+     - 103
+   * - channel bench
+     - up to 236 (CI)
+     - 52
+   * - model bench, readout deck
+     - 417 (CI)
+     - 111
+   * - model bench, wake deck
+     - 445 (CI)
+     - 154
+
+The sequencer's own deck of the model bench (381 s a corner) does not
+simulate the core and is unchanged.

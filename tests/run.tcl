@@ -137,6 +137,30 @@ expect drift_known $text {
     diff_cold_mv   0.44812  2e-4
     diff_hot_mv    0.55197  2e-4
 }
+# ----------------------------------------------------------------------------
+# supply bench: VDDA current at the corner and both ends, largest of three
+# ----------------------------------------------------------------------------
+set text [run_bench supply_warm benches/supply.sp tests/cases/readout_supply_warm.sp]
+expect supply_warm $text {
+    idda_ma          0.5      1e-6
+    idda_cold_ma     0.406    1e-6
+    idda_hot_ma      0.616    1e-6
+    idda_max_ma      0.616    1e-6
+    idda_max_temp_c  85       0
+}
+set text [run_bench supply_cold benches/supply.sp tests/cases/readout_supply_cold.sp]
+expect supply_cold $text {
+    idda_cold_ma     0.594    1e-6
+    idda_hot_ma      0.384    1e-6
+    idda_max_ma      0.594    1e-6
+    idda_max_temp_c  -20      0
+}
+set text [run_bench supply_missing benches/supply.sp tests/cases/no_such_file.sp]
+expect supply_missing $text {
+    idda_ma          missing  0
+    idda_max_ma      missing  0
+}
+
 set text [run_bench offset_missing benches/offset.sp tests/cases/no_such_file.sp]
 expect offset_missing $text {
     offset_mv      missing  0

@@ -26,10 +26,18 @@ All at the corners named, extracted core, other blocks schematic.
 | start-up boost MP10 at m = 22 | 5.68 us | | | 3.99 us |
 | master leg doubled (MP4 m = 22 on two Is2 master units), boost as before, kept | 5.25 us | 5.07 us | 4.77 us | 4.31 us |
 
+| PG pull-ups of both trim masters left out (a scratch copy of the merged extracted core, bias deck of `build/signoff/m_bias_cold` run alone; not kept) | 5.10 us (5.25 us the same deck unchanged) | | | |
+
 The boost speeds only the charge of VN2 up to the detector's 90 %, which
 is no longer the slow part. The doubled master leg halves the time
 constant of VN2 and is kept; bias_ok then rises at 0.958 (ss_3v0_m20C)
 to 1.047 (ff_3v6_m20C) of Is2's final value.
+
+The fourth attempt lets each trim master's gate line PG rest at its
+diode's level in power-down instead of at VDDA, with the cascode gate PGC
+still pulled up so that no trim current flows; it saves 0.14 us of the
+0.25 us needed. The NMOS diode of the split path (about 760 um2 of gate
+on NG, charged by 1.1 uA from 0 V) still follows.
 
 ## Fix still open
 The trim mirrors need a faster start: a larger split current with a
