@@ -207,6 +207,9 @@ report "offset_no_equilibrium operating point fails" \
 report "offset_no_equilibrium no transient operating point" \
     [expr {![regexp {Transient op} $text]}] "the log holds a transient operating point"
 
+# noise bench: densities, corner and integral of a known spectrum
+source tests/noise.tcl
+
 # cal bench: calibrating wake-up, the word and flag read from the pins
 set text [run_bench cal_known benches/cal.sp tests/cases/amiph_cal.sp]
 expect cal_known $text {
