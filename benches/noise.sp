@@ -109,4 +109,3 @@ let bench_models_uv = sqrt(bench_total_sq) / $sens * 1e6
 echo "integral_uv = $&integral_uv"
 echo "bench_models_uv = $&bench_models_uv"
 .endc
-.end
