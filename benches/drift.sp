@@ -1,4 +1,4 @@
-* drift: input-referred differential output from -20 to 85 C, reference held, untrimmed and after the trim search
+* drift: input-referred differential output from -20 to 85 C, reference held, untrimmed and after the trim search, and the common-mode rejection at 27 C
 .include benches/readout.sp
 
 Vdda    vdda 0 dc {vdd} pwl(0 0 2u {vdd})
@@ -38,6 +38,9 @@ let trim_on = v(search)
 set trim_on = "$&trim_on"
 alter v.xref.vuse dc = 0
 alter v.xref.vtrim dc = $vref
+
+* both thresholds moved by 50 mV each way (benches/common_mode.ngs)
+source benches/common_mode.ngs
 
 * trim search at 27 C, kept for the trimmed ends below
 if $trim_on > 0.5
@@ -102,6 +105,9 @@ echo "diff_hot_mv = $&hot_mv"
 echo "vref_v = $vref"
 echo "cold_check_na = $cold_check"
 echo "hot_check_na = $hot_check"
+echo "cm_up_mv = $cm_up"
+echo "cm_down_mv = $cm_down"
+echo "cmrr_db = $cmrr_db"
 if $trim_on > 0.5
   let trim_drift = ($trim_hot - $trim_cold) * 1000
   let trim_cold_mv = $trim_cold * 1000

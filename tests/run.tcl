@@ -24,8 +24,9 @@ set run_mark [report_begin]
 # deck that takes its cells from signoff, with stand-in cells added), under
 # the corner header that signoff would give it. Each case runs in a folder
 # of its own, because the DC benches write their seeded decks beside them,
-# and finds the project's ngspice scripts through the source path.
-proc run_bench {name deck standin {mode replace} {params {}}} {
+# and finds the project's ngspice scripts through the source path. The
+# supply is 3.3 V unless a case gives that of another corner.
+proc run_bench {name deck standin {mode replace} {params {}} {vdd 3.3}} {
     global root folder
     set source [open [file join $root $deck] r]
     set text [read $source]
@@ -54,7 +55,7 @@ proc run_bench {name deck standin {mode replace} {params {}}} {
     set run [file join $run_folder run.sp]
     set out [open $run w]
     regexp {^[^\n]*\n} $text title
-    puts $out "${title}.temp 27\n.param vdd=3.3\n.param vddd=1.2\n.param clk_period=1u\n[string range $text [string length $title] end]"
+    puts $out "${title}.temp 27\n.param vdd=$vdd\n.param vddd=1.2\n.param clk_period=1u\n[string range $text [string length $title] end]"
     close $out
     set log [file join $folder $name.log]
     set ::env(SPICE_USERINIT_DIR) $run_folder
@@ -136,6 +137,9 @@ expect drift_known $text {
     drift_mv       0.10385  2e-4
     diff_cold_mv   0.44812  2e-4
     diff_hot_mv    0.55197  2e-4
+    cm_up_mv       0.01     1e-5
+    cm_down_mv     0.03     1e-5
+    cmrr_db        64.437   2e-3
 }
 set text [run_bench offset_missing benches/offset.sp tests/cases/no_such_file.sp]
 expect offset_missing $text {
@@ -427,6 +431,11 @@ expect slew_stays $text {
     fall_ready_low_us      missing  0
     fall_ready_low_vdda_v  missing  0
 }
+
+# ----------------------------------------------------------------------------
+# Common-mode, supply and compliance benches
+# ----------------------------------------------------------------------------
+source [file join [file dirname [info script]] rejection.tcl]
 
 # ----------------------------------------------------------------------------
 # sweep table reader
