@@ -19,6 +19,7 @@ source benches/equilibrium.ngs
 source benches/servo.ngs
 
 * sensitivity at pH 7
+destroy all
 dc vphn 7 7.1 0.1
 let sens = (i(viout)[1] - i(viout)[0]) / 5.5m
 set sens = "$&sens"
@@ -26,6 +27,9 @@ set sens = "$&sens"
 * Each sweep walks the nitride sensor out from pH 7 by continuation and,
 * at every pH, steps the virtual ground from 1.5 V to one end of the span;
 * the first pair gives the change at pH 7, the last pair at the far pH.
+* Each analysis starts from no vectors, so that one that fails leaves no
+* figure of the one before.
+destroy all
 dc vvg 1.5 1.7 0.2 vphn 7 4 -0.25
 let last = length(i(viout)) - 1
 let change = (i(viout)[1] - i(viout)[0]) / $sens * 1000
@@ -33,6 +37,7 @@ set ph7_high = "$&change"
 let change = (i(viout)[last] - i(viout)[last - 1]) / $sens * 1000
 set ph4_high = "$&change"
 
+destroy all
 dc vvg 1.5 1.3 -0.2 vphn 7 4 -0.25
 let last = length(i(viout)) - 1
 let change = (i(viout)[1] - i(viout)[0]) / $sens * 1000
@@ -40,11 +45,13 @@ set ph7_low = "$&change"
 let change = (i(viout)[last] - i(viout)[last - 1]) / $sens * 1000
 set ph4_low = "$&change"
 
+destroy all
 dc vvg 1.5 1.7 0.2 vphn 7 10 0.25
 let last = length(i(viout)) - 1
 let change = (i(viout)[last] - i(viout)[last - 1]) / $sens * 1000
 set ph10_high = "$&change"
 
+destroy all
 dc vvg 1.5 1.3 -0.2 vphn 7 10 0.25
 let last = length(i(viout)) - 1
 let change = (i(viout)[last] - i(viout)[last - 1]) / $sens * 1000

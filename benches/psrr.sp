@@ -19,6 +19,7 @@ source benches/equilibrium.ngs
 source benches/servo.ngs
 
 * sensitivity at pH 7
+destroy all
 dc vphn 7 7.1 0.1
 let iout0 = i(viout)[0]
 let sens = (i(viout)[1] - iout0) / 5.5m
@@ -35,6 +36,7 @@ set supply_bottom = $iout0
 set supply_max    = $iout0
 set supply_min    = $iout0
 if $vdd0 < 3.59
+  destroy all
   dc vdda $vdd0 3.6 0.05
   let last = length(i(viout)) - 1
   let top  = i(viout)[last]
@@ -45,6 +47,7 @@ if $vdd0 < 3.59
   set supply_min = "$&low"
 end
 if $vdd0 > 3.01
+  destroy all
   dc vdda $vdd0 3.0 -0.05
   let last   = length(i(viout)) - 1
   let bottom = i(viout)[last]
@@ -74,9 +77,11 @@ set span_mv   = "$&span_mv"
 
 * ----------------------------------------------------------------------------
 * AC: VDDA, then the nitride threshold (1 pH is 55 mV), at 1 and 100 kHz
-* (points 0 and 2 of one per decade)
+* (points 0 and 2 of one per decade). Each analysis starts from no vectors,
+* so that one that fails leaves no figure of the one before.
 * ----------------------------------------------------------------------------
 alter vdda acmag = 1
+destroy all
 ac dec 1 1k 100k
 let supply_1k   = mag(i(viout)[0])
 let supply_100k = mag(i(viout)[2])
@@ -85,6 +90,7 @@ set supply_100k = "$&supply_100k"
 alter vdda acmag = 0
 
 alter vphn acmag = 1
+destroy all
 ac dec 1 1k 100k
 let input_1k   = mag(i(viout)[0]) / 55m
 let input_100k = mag(i(viout)[2]) / 55m
