@@ -35,9 +35,6 @@ compliance_mv, the one of largest size with its sign.
 All figures are from the schematic of the leaf blocks with the core
 extracted, each run by `signoff sim signoff/amiph.toml BENCH --corner
 CORNER` into the folder named, under `build/signoff/`.
-The supply and compliance benches at the three corners other than
-tt_3v3_27C ran before each analysis began to clear the vectors of the one
-before; that change moved no figure at tt_3v3_27C.
 
 The common-mode bench on the nominal circuit prints a rejection near the
 simulator's floor, because the two channels are identical
