@@ -51,9 +51,9 @@ m fingers and the shorted dummies left out (`scripts/merge_fingers.tcl`,
 within 2e-8 mV, sensitivity and trim step to six digits) and gives each device the same mismatch
 distribution, and an offset sample takes 35 s instead of 85 s. The
 sign-off run checks it against the schematic and Magic's capacitance
-(`extracted` in `signoff/amiph.toml`); the core's own configuration
-(`signoff/core.toml`) and the runs outside CI still simulate Magic's
-netlist finger by finger.
+(`extracted` in `signoff/amiph.toml`); `make whole` simulates the same netlist,
+while the core's own configuration (`signoff/core.toml`) and the other
+runs outside CI still simulate Magic's netlist finger by finger.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
