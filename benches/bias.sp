@@ -75,7 +75,9 @@ xrep4  rep3  rep_s 0 rppd w=4u l=76.6u
 * runs before it, and its figures wait in variables.
 if $?equilibrium_seeded
 else
-  tran 5n 21u 0 10n uic
+* With 10 ns steps the run at ff_3v6_m20C stopped 187 ns in, in power-down,
+* on a time step too small (doc/notes/bias-bench-step.md).
+  tran 5n 21u 0 5n uic
   let t_en = 205n
 
 * settled values
