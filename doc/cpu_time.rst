@@ -224,3 +224,85 @@ bench at tt_3v3_27C, six runs at once:
 
 The sequencer's own deck of the model bench (381 s a corner) does not
 simulate the core and is unchanged.
+
+In the clean-clone ``.ci/run`` of commit 325e453, the first with the
+merged core and the noise, rejection and supply benches, CI took 51.5
+minutes and 18300 s of CPU (user time of the run), with two top runs of
+``runs/whole.toml`` beside it on the same eight cores. The bench times
+of that run, from the times of their files, were the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds
+     - Longest run (s)
+   * - offset
+     - 100
+     - 6927
+     - 122
+   * - drift
+     - 96
+     - 6550
+     - 110
+   * - model
+     - 4
+     - 5721
+     - 1561
+   * - bias
+     - 4
+     - 523
+     - 159
+   * - follower
+     - 4
+     - 511
+     - 162
+   * - trim
+     - 3
+     - 363
+     - 129
+   * - vi
+     - 4
+     - 333
+     - 113
+   * - compliance
+     - 4
+     - 292
+     - 83
+   * - channel
+     - 4
+     - 275
+     - 92
+   * - cmrr
+     - 4
+     - 172
+     - 46
+   * - psrr
+     - 4
+     - 164
+     - 43
+   * - noise
+     - 4
+     - 151
+     - 47
+   * - flow
+     - 1
+     - 132
+     - 132
+   * - supply
+     - 1
+     - 50
+     - 50
+
+The model bench is now the longest single run: its readout, trim and
+wake decks simulate the core, but its sequencer deck does not.
+
+The clean-clone ``.ci/run`` of commit 8193bff, which adds the bias
+bench's 5 ns step and the supply bench at every corner, took 39.2
+minutes and 15940 s of CPU (user time of the run), with one top run of
+``runs/whole.toml`` beside it. Its benches took 15970 s of run time in
+all: the offset samples 4926 s, the drift samples 4786 s, the model
+bench 4242 s (1091 s at most a corner), and every other bench under
+500 s. The aim of 30 minutes and 10000 s is still not met
+(``signoff/pending``, ci_time).

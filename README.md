@@ -163,6 +163,31 @@ the model bench's readout deck loses Newton at ss_3v0_85C, so the model
 row is not measured there. All of these stay in `signoff/pending`, and
 the verdict is SIGNOFF OPEN.
 
+In the clean-clone CI run of commit 8193bff (`.ci/run`, the core from
+`make core_sim`), the 100 offset samples gave 3 sigma -2.83 to +3.06 mV
+untrimmed (offset met, offset_stretch missed by draws of the same
+distribution, as `signoff/pending` explains) and -0.324 mV after the
+search, with steps of 0.217 to 0.293 mV into the upper bits; the trim
+bench gave code steps of 0.236 to 0.263 mV, and the 90 drift samples
+moved at most 0.807 mV.
+
+The same run measures the readout's noise, its rejection of the common
+mode and of VDDA, and its output compliance at the four corners
+(`benches/noise.sp`, `cmrr.sp`, `psrr.sp` and `compliance.sp`, rows of
+`signoff/amiph.toml`), each referred to the differential threshold. The
+noise from 0.1 to 100 Hz is 9.2 to 15.6 uV rms with the bench sensors'
+own noise left out (at most 25). The common-mode rejection is at least
+109.9 dB on the 30 drift samples at typical (at least 70); on the
+nominal circuit it reads 198 to 214 dB, which only shows that its halves
+are identical. The supply rejection is 118 to 122 dB at DC and 90.9 to
+93.1 dB at 1 kHz (at least 60), and 47 to 51 dB at 100 kHz. Moving the
+virtual ground from 1.3 to 1.7 V moves the output by at most 0.0004 mV
+(within 0.1). The readout's VDDA current at DC is 0.640 mA at typical
+(supply_dc, at most 0.8 mA as the specification gives it there) and at
+most 0.867 mA over -20 to 85 C, at the fast corner with 3.6 V and 85 C
+(supply_range, the project's own bound of 1 mA). These sections are in
+the datasheet's template; the generated datasheet waits for `make whole`.
+
 Rows not met, each with its best figure and its recorded attempts, are
 listed in `signoff/pending`, which CI prints.
 
