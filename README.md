@@ -157,7 +157,12 @@ the power-down bench therefore run outside CI by `make whole`
 wake_settled, function, function_tt, supply_active, supply_pd) are not
 measured by the CI run and stand in `signoff/pending` with their figures
 from the revision before the trim, which the table above gives; `make
-whole` has not been run in full on this revision. The trim also makes
+whole` has not been run in full on this revision. Its top bench, run
+alone outside CI on the merged core (`signoff sim runs/whole.toml top`,
+build/signoff/wt_CORNER, 73 and 83 minutes), meets wake, wake_settled,
+function and supply_active at tt_3v3_27C (34.51 us, 0.0078 mV,
+1.2619 uA/pH, 0.6397 mA) and at ss_3v0_m20C (35.51 us, 0.0631 mV,
+1.1533 uA/pH, 0.4887 mA). The trim also makes
 the start-up row miss at the slow corners (5.25 us at ss_3v0_m20C), and
 the model bench's readout deck loses Newton at ss_3v0_85C, so the model
 row is not measured there. All of these stay in `signoff/pending`, and
