@@ -201,7 +201,7 @@ listed in `signoff/pending`, which CI prints.
 Two commands do all the set-up and work on a fresh machine:
 
 ```
-make        # netlists, sequencer synthesis and its routed netlist from the stock flow, the drawn core's GDS
+make        # netlists, sequencer synthesis and its routed netlist from the stock flow, the drawn core's GDS and its merged extraction
 make test   # the whole of CI: own tests, rule checks, signoff run on both configurations, device range check
 ```
 
@@ -320,7 +320,7 @@ Section 6 of the datasheet gives its equation and use.
 | `model/` | the real-number model `amiph.sv`, the sensor model `isfet.sv` and the model bench's Icarus testbench |
 | `flow/` | the stock OpenROAD flow's configuration and constraints for `seq`, and `run.tcl`, which runs and times it |
 | `benches/` | one ngspice deck per bench, the sensor fixture `isfet.sp`, the DC fixture `readout.sp`, and the command benches `model.tcl` and `logic.tcl` with their decks and testbenches |
-| `scripts/` | sequencer synthesis and its SPICE writer, the datasheet generator and plots, the project's measurement of LU.b and the wide-line spacings, and the device range check |
+| `scripts/` | sequencer synthesis and its SPICE writer, the merge of the extracted core's parallel fingers, the datasheet generator and plots, the project's measurement of LU.b and the wide-line spacings, and the device range check |
 | `signoff/` | configurations of the macro and of the drawn core, the locked limits and the pending list |
 | `runs/` | configurations run outside CI: the whole-circuit transients, the crossing corners, the supply faults, the ends of the CLK range and the calibrating wake-up |
 | `tests/` | tests of the benches' own measurements, with stand-in circuits in `tests/cases/`, the sequencer bench, the rule tests and the planted faults in `tests/faults/` |
