@@ -116,7 +116,7 @@ datasheet:
 .PHONY: crossings order slew clock cal whole
 # the whole-circuit transients: top at four corners, the typical sweep and
 # power-down, about two hours a run with the trim sequencer, eight cores
-whole: netlists layout core_sim
+whole: netlists layout
 	@mkdir -p build
 	@set -o pipefail; signoff run runs/whole.toml | tee build/whole.txt
 

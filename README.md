@@ -51,9 +51,11 @@ m fingers and the shorted dummies left out (`scripts/merge_fingers.tcl`,
 within 2e-8 mV, sensitivity and trim step to six digits) and gives each device the same mismatch
 distribution, and an offset sample takes 35 s instead of 85 s. The
 sign-off run checks it against the schematic and Magic's capacitance
-(`extracted` in `signoff/amiph.toml`); `make whole` simulates the same netlist,
-while the core's own configuration (`signoff/core.toml`) and the other
-runs outside CI still simulate Magic's netlist finger by finger.
+(`extracted` in `signoff/amiph.toml`); The core's own configuration (`signoff/core.toml`)
+and the runs outside CI still simulate Magic's netlist finger by finger:
+with the merged core, the top bench at ss_3v0_85C stopped 5.05 us in on a
+time step too small, where the finger netlist runs on
+(`doc/notes/merged-fingers.md`).
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
@@ -158,8 +160,8 @@ wake_settled, function, function_tt, supply_active, supply_pd) are not
 measured by the CI run and stand in `signoff/pending` with their figures
 from the revision before the trim, which the table above gives; `make
 whole` has not been run in full on this revision. Its top bench, run
-alone outside CI on the merged core (`signoff sim runs/whole.toml top`,
-build/signoff/wt_CORNER, 73 and 83 minutes), meets wake, wake_settled,
+outside CI on the merged core before that was found (`signoff sim
+runs/whole.toml top`, build/signoff/wt_CORNER, 73 and 83 minutes), meets wake, wake_settled,
 function and supply_active at tt_3v3_27C (34.51 us, 0.0078 mV,
 1.2619 uA/pH, 0.6397 mA) and at ss_3v0_m20C (35.51 us, 0.0631 mV,
 1.1533 uA/pH, 0.4887 mA). The trim also makes

@@ -74,3 +74,18 @@ threshold; the trim array's 0.96 um units are not merged.
   (build/signoff/m_ch): gain 0.999935 and linearity 0.0011 mV, as on the
   finger netlist (0.99993 to 0.99994, 0.0009 to 0.0014 mV over the
   corners).
+
+## Transients
+Two power-up transients stopped on "Timestep too small" with the merged
+core where the finger netlist runs on. The bias bench at ff_3v6_m20C
+stopped 187 ns in, in CI (`doc/notes/bias-bench-step.md`, mended by a
+5 ns step). The whole-circuit top bench at ss_3v0_85C stopped 5.05 us in
+at the nitride sensor (`signoff sim runs/whole.toml top`,
+build/signoff/wt_ss_3v0_85C); a copy with the shorted dummies kept
+stopped at the same time, and the finger netlist ran past it to 8 us
+(scratch copies in /tmp/tx). The two netlists are the same circuit, so
+these are numerical, but they both fell on the merged side. `make whole`
+therefore keeps the finger netlist, and the top runs at tt_3v3_27C and
+ss_3v0_m20C that ran to the end on the merged core (73 and 83 minutes)
+stand as figures of the same circuit.
+

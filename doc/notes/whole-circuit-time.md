@@ -64,4 +64,7 @@ build/signoff/wt_tt_3v3_27C), with wake 34.51 us, 0.0078 mV at READY,
 it, took 83 minutes and gave wake 35.51 us, 0.0631 mV at READY, 1.1533 uA/pH and 0.4887 mA
 (build/signoff/wt_ss_3v0_m20C). The sweep (155 us) and power-down
 (110 us) runs would take about twice and one and a half times as long,
-so the whole-circuit benches still do not fit CI.
+so the whole-circuit benches still do not fit CI. At ss_3v0_85C the top
+run on the merged core stopped 5.05 us in on a time step too small, where
+the finger netlist runs on, so `make whole` keeps the finger netlist
+(`doc/notes/merged-fingers.md`).
