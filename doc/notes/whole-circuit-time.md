@@ -62,7 +62,9 @@ same eight cores (`signoff sim runs/whole.toml top --corner tt_3v3_27C`,
 build/signoff/wt_tt_3v3_27C), with wake 34.51 us, 0.0078 mV at READY,
 1.2619 uA/pH and 0.6397 mA active. The run at ss_3v0_m20C, started with
 it, took 83 minutes and gave wake 35.51 us, 0.0631 mV at READY, 1.1533 uA/pH and 0.4887 mA
-(build/signoff/wt_ss_3v0_m20C). The sweep (155 us) and power-down
+(build/signoff/wt_ss_3v0_m20C), and the run at ff_3v6_m20C, started
+later and alone, gave 34.51 us, 0.0022 mV, 1.4249 uA/pH and 0.6654 mA
+(build/signoff/wt_ff_3v6_m20C). The sweep (155 us) and power-down
 (110 us) runs would take about twice and one and a half times as long,
 so the whole-circuit benches still do not fit CI. At ss_3v0_85C the top
 run on the merged core stopped 5.05 us in on a time step too small, where
