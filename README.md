@@ -161,9 +161,9 @@ measured by the CI run and stand in `signoff/pending` with their figures
 from the revision before the trim, which the table above gives; `make
 whole` has not been run in full on this revision. Its top bench, run
 outside CI on the merged core before that was found (`signoff sim
-runs/whole.toml top`, build/signoff/wt_CORNER, 73 and 83 minutes), meets wake, wake_settled,
+runs/whole.toml top`, build/signoff/wt_CORNER, 73 to 83 minutes), meets wake, wake_settled,
 function and supply_active at tt_3v3_27C (34.51 us, 0.0078 mV,
-1.2619 uA/pH, 0.6397 mA) at ss_3v0_m20C (35.51 us, 0.0631 mV,
+1.2619 uA/pH, 0.6397 mA), at ss_3v0_m20C (35.51 us, 0.0631 mV,
 1.1533 uA/pH, 0.4887 mA) and at ff_3v6_m20C (34.51 us, 0.0022 mV,
 1.4249 uA/pH, 0.6654 mA); at ss_3v0_85C it stopped 5.05 us in. The trim also makes
 the start-up row miss at the slow corners (5.25 us at ss_3v0_m20C), and
