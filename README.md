@@ -161,7 +161,7 @@ measured by the CI run and stand in `signoff/pending` with their figures
 from the revision before the trim, which the table above gives; `make
 whole` has not been run in full on this revision. Its top bench, run
 outside CI on the merged core before that was found (`signoff sim
-runs/whole.toml top`, build/signoff/wt_CORNER, 73 to 83 minutes), meets wake, wake_settled,
+runs/whole.toml top`, build/signoff/wt_CORNER, 58 to 83 minutes), meets wake, wake_settled,
 function and supply_active at tt_3v3_27C (34.51 us, 0.0078 mV,
 1.2619 uA/pH, 0.6397 mA), at ss_3v0_m20C (35.51 us, 0.0631 mV,
 1.1533 uA/pH, 0.4887 mA) and at ff_3v6_m20C (34.51 us, 0.0022 mV,
