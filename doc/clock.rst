@@ -18,7 +18,8 @@ the clock; CI runs the same bench at 1 MHz from ``benches/clock.inc``.
 The two channels are the drawn core, extracted, with every device inside
 the kit's fitted model range, and every other block is its schematic.
 The power-down pull-ups of the PMOS gate lines were not yet in these
-runs; they are off while the macro is awake.
+runs; they are off while the macro is awake. The runs were made on the
+revision before the start-up trim and have not been repeated on this one.
 
 2 Results
 =========

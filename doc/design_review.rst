@@ -47,8 +47,9 @@ that run. A case whose run is not built yet says so.
        the sequencer cleared until VDDS is up; twelve flops; fill cells only
        once the flow exists.
      - ``powerdown`` at ff_3v6_m20C, 85 C, entered from READY, each
-       supply printed apart, CI run with the routed sequencer netlist:
-       53.7 nA in all 40 to 50 us after the entry (VDDA 52.5 nA, VDDD
+       supply printed apart, CI run of the revision before the start-up
+       trim, not repeated on this one (``signoff/pending``), with the routed
+       sequencer netlist: 53.7 nA in all 40 to 50 us after the entry (VDDA 52.5 nA, VDDD
        1.26 nA), 63.5 nA 10 to 20 us after it (R4-4).
    * - DR2
      - A hot bias current raises Vds and pushes Is2 into triode at
@@ -93,8 +94,9 @@ that run. A case whose run is not built yet says so.
      - Is2 8550 um2 and Is1 518 um2, each as four units; Rset 4 x 4/76.6 um;
        vi_conv mirrors and tails at 200/20 um (``doc/offset_shares.rst``,
        ``doc/notes/vi_conv-mirror-mismatch.md``).
-     - ``offset`` on 100 samples, CI run: mean 0.015 mV, 3 sigma -2.68 to
-       +2.71 mV against 6 mV, inside the 3 mV stretch too. ``drift`` on 30
+     - ``offset`` on 100 samples, CI run: 3 sigma -2.83 to +3.06 mV
+       against 6 mV, outside the 3 mV stretch (``signoff/pending``); the
+       finger netlist before the trim gave -2.68 to +2.71 mV. ``drift`` on 30
        samples at each of its corners: -0.63 to +1.01 mV against 2 mV.
    * - DR7
      - A2's second pole sits at its GBW with the sensor's 200 pF and 35 uA.
@@ -265,7 +267,7 @@ that run. A case whose run is not built yet says so.
        the project's own, CI run: 0.966 to 0.982 at tt and both slow
        corners, 1.119 at ff_3v6_m20C, where the boost carries Is2 past its
        final value before bias_ok rises. ``make clock`` (``doc/clock.rst``,
-       outside CI) at ss_3v0_85C: 0.275 mV at READY at 1.25 MHz and a
+       outside CI, before the start-up trim) at ss_3v0_85C: 0.275 mV at READY at 1.25 MHz and a
        44.38 us wake-up at 0.8 MHz. The 1.53 us from bias_ok to a settled
        bias (at most, at ff_3v6_m20C) is within two cycles at 1.25 MHz.
    * - R4-2
@@ -304,7 +306,8 @@ that run. A case whose run is not built yet says so.
        VDDA, gated by ``pd_drive``, which swings from VDDA down to about a
        PMOS threshold over a rail two NMOS diodes above VSS
        (``doc/notes/pd_pullup-drive.md``).
-     - ``powerdown`` at ff_3v6_m20C, 85 C, CI run: 63.5 nA 10 to 20 us
+     - ``powerdown`` at ff_3v6_m20C, 85 C, CI run of the revision before
+       the start-up trim: 63.5 nA 10 to 20 us
        after the entry (project row, at most 200 nA) and 53.7 nA 40 to
        50 us after it (supply_pd), against 1471.9 and 360.7 nA without the
        pull-ups. Largest pull-up gate voltage 2.37 V in power-down and
@@ -395,3 +398,9 @@ that run. A case whose run is not built yet says so.
        power-down benches run outside CI by ``make whole``
        (``doc/notes/whole-circuit-time.md``). An offset sample takes about
        100 s with the search. CI time is in ``signoff/pending`` (ci_time).
+   * - R4-14
+     - Power-down current, offset stretch and CLK-end error were shown from
+       runs before the trim.
+     - wrong record
+     - Each says which revision it was run on.
+     - README, datasheet, ``doc/clock.rst``.

@@ -60,7 +60,7 @@ time step too small, where the finger netlist runs on
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
 | offset | 3 sigma within 6 mV | mean 0.015 mV, 3 sigma -2.68 to +2.71 mV, 100 samples | tt_3v3_27C | met |
-| offset_stretch | 3 sigma within 3 mV | +2.71 mV | tt_3v3_27C | met (stretch) |
+| offset_stretch | 3 sigma within 3 mV | +2.71 mV on the finger netlist's 100 samples, +3.06 mV on the merged-finger core's | tt_3v3_27C | missed (stretch) |
 | drift | within 2 mV | 0.00003 to 0.00023 mV | tt, ss_3v0_85C, ff_3v6_m20C | met |
 | drift_mismatch | within 2 mV, every sample | -0.63 to +1.01 mV over 30 samples at each | tt, ss_3v0_85C, ff_3v6_m20C | met |
 | gain | 0.99 to 1.01 | 0.99993 to 0.99995 | all four | met |
@@ -72,7 +72,7 @@ time step too small, where the finger netlist runs on
 | wake_settled | within 1 mV | 0.0004 to 0.0763 mV | all four | met |
 | wake_stretch | at most 20 us | 36.5 us | all four | missed (stretch) |
 | supply_active | at most 0.8 mA | 0.6205 mA | tt_3v3_27C | met |
-| supply_pd | at most 200 nA | 53.7 nA 40 to 50 us after entry from READY (VDDA 52.5 nA, VDDD 1.26 nA) | ff_3v6_m20C, 85 C | met |
+| supply_pd | at most 200 nA | not measured on this revision; 53.7 nA before the trim, whose six level shifters each draw a standing VDDA current in power-down | ff_3v6_m20C, 85 C | not measured |
 | function_tt | 1.0 to 1.5 uA/pH | 1.2606 uA/pH | tt_3v3_27C | met |
 | function | 1.0 to 1.5 uA/pH | 1.123 to 1.425 uA/pH | all four | met |
 | model | within 2 % | +0.028 to +0.046 % (model against transistors) | all four | met |
@@ -123,8 +123,9 @@ the clock stopped, and a 3.6 to 3.0 V step) are run outside CI by `make
 order`, one slow VDDA fall by `make slew`, and the crossing corners by
 `make crossings`; their results are in `doc/order.rst` and
 `doc/crossings.rst`, from the revision before every device was brought
-inside the model range. The ends of the CLK range are run by `make
-clock` on this circuit (`doc/clock.rst`). With the clock stopped in READY, a dip clears READY
+inside the model range. The ends of the CLK range were run by `make
+clock` on the revision before the start-up trim and have not been
+repeated on this one (`doc/clock.rst`). With the clock stopped in READY, a dip clears READY
 within half a microsecond and READY returns only after a whole new
 sequence. IOUT holds 1 mV while READY is high only for VDDA falls of at
 most 0.05 V/us, which the datasheet states (0.60 and 0.71 mV at the
