@@ -48,9 +48,10 @@ that run. A case whose run is not built yet says so.
        once the flow exists.
      - ``powerdown`` at ff_3v6_m20C, 85 C, entered from READY, each
        supply printed apart, CI run of the revision before the start-up
-       trim, not repeated on this one (``signoff/pending``), with the routed
-       sequencer netlist: 53.7 nA in all 40 to 50 us after the entry (VDDA 52.5 nA, VDDD
-       1.26 nA), 63.5 nA 10 to 20 us after it (R4-4).
+       trim, not repeated on this one (``signoff/pending``), with the
+       routed sequencer netlist: 53.7 nA in all 40 to 50 us after the
+       entry (VDDA 52.5 nA, VDDD 1.26 nA), 63.5 nA 10 to 20 us after it
+       (R4-4).
    * - DR2
      - A hot bias current raises Vds and pushes Is2 into triode at
        ss_3v0_85C and pH 10.01.
@@ -96,8 +97,9 @@ that run. A case whose run is not built yet says so.
        ``doc/notes/vi_conv-mirror-mismatch.md``).
      - ``offset`` on 100 samples, CI run: 3 sigma -2.83 to +3.06 mV
        against 6 mV, outside the 3 mV stretch (``signoff/pending``); the
-       finger netlist before the trim gave -2.68 to +2.71 mV. ``drift`` on 30
-       samples at each of its corners: -0.63 to +1.01 mV against 2 mV.
+       finger netlist before the trim gave -2.68 to +2.71 mV. ``drift``
+       on 30 samples at each of its corners: -0.63 to +1.01 mV against
+       2 mV.
    * - DR7
      - A2's second pole sits at its GBW with the sensor's 200 pF and 35 uA.
      - breaks a locked row
@@ -267,8 +269,8 @@ that run. A case whose run is not built yet says so.
        the project's own, CI run: 0.966 to 0.982 at tt and both slow
        corners, 1.119 at ff_3v6_m20C, where the boost carries Is2 past its
        final value before bias_ok rises. ``make clock`` (``doc/clock.rst``,
-       outside CI, before the start-up trim) at ss_3v0_85C: 0.275 mV at READY at 1.25 MHz and a
-       44.38 us wake-up at 0.8 MHz. The 1.53 us from bias_ok to a settled
+       outside CI, before the start-up trim) at ss_3v0_85C: 0.275 mV at
+       READY at 1.25 MHz and a 44.38 us wake-up at 0.8 MHz. The 1.53 us from bias_ok to a settled
        bias (at most, at ff_3v6_m20C) is within two cycles at 1.25 MHz.
    * - R4-2
      - Most matched devices lay outside the model's fitted range.
